@@ -1,0 +1,116 @@
+AAF transconductor headroom with a 200 mV peak input
+*------------------------------------------------------------------------------
+* swing.sp           Vds - Vdsat of every VDTA device, each code
+*------------------------------------------------------------------------------
+.include circuits/aaf.sp
+.csparam vdd = {vdd}
+.csparam vcm = {vcm}
+
+*------------------------------------------------------------------------------
+* supply, input and pins
+*------------------------------------------------------------------------------
+Vdd     vdda    0       DC {vdd}
+Vsrc    src     0       DC {vcm} SIN({vcm} 0.2 400k)
+Rsrc    src     in      500
+Ven     en_drv  0       DC {vdd}
+Ren     en_drv  en      100
+Vcode0  c0_drv  0       DC 0
+Rcode0  c0_drv  code0   100
+Vcode1  c1_drv  0       DC 0
+Rcode1  c1_drv  code1   100
+
+Xdut    vdda 0 in out code0 code1 en aaf
+Cload   out     0       {cload}
+
+*------------------------------------------------------------------------------
+* saturation replicas
+*------------------------------------------------------------------------------
+* Each replica copies the gate, source and body voltages of one VDTA device
+* from the named nets, with its drain held 1 V into saturation, and gives the
+* kit's Vdsat at that bias. Sizes must follow circuits/vdta.sp.
+.subckt nreplica g s b w=1u l=1u ng=1
+Egate   gate    0       g       0       1
+Esource source  0       s       0       1
+Ebody   body    0       b       0       1
+Vdrain  drain   source  DC 1
+Xdevice drain   gate    source  body    sg13_hv_nmos w={w} l={l} ng={ng}
+.ends nreplica
+
+.subckt preplica g s b w=1u l=1u ng=1
+Egate   gate    0       g       0       1
+Esource source  0       s       0       1
+Ebody   body    0       b       0       1
+Vdrain  drain   source  DC -1
+Xdevice drain   gate    source  body    sg13_hv_pmos w={w} l={l} ng={ng}
+.ends preplica
+
+*            gate             source           body
+Xp1tail      xdut.pb          vdda             vdda             preplica w=120u l=1u   ng=6
+Xn1tail      xdut.nb          0                0                nreplica w=60u  l=1u   ng=6
+Xp1in        in               xdut.xvdta.sp1   xdut.xvdta.sp1   preplica w=7u   l=0.5u ng=4
+Xn1in        in               xdut.xvdta.sn1   0                nreplica w=3.5u l=0.5u ng=2
+Xp1cas       xdut.xvdta.sn1   xdut.xvdta.dp1   xdut.xvdta.dp1   preplica w=20u  l=0.5u ng=4
+Xn1cas       xdut.xvdta.sp1   xdut.xvdta.dn1   0                nreplica w=10u  l=0.5u ng=2
+Xp1out       xdut.lp          xdut.xvdta.sp1   xdut.xvdta.sp1   preplica w=7u   l=0.5u ng=4
+Xn1out       xdut.lp          xdut.xvdta.sn1   0                nreplica w=3.5u l=0.5u ng=2
+Xp2tail      xdut.pb          vdda             vdda             preplica w=60u  l=1u   ng=3
+Xn2tail      xdut.nb          0                0                nreplica w=30u  l=1u   ng=3
+Xp2neg       xdut.bp          xdut.xvdta.sp2   xdut.xvdta.sp2   preplica w=3.5u l=0.5u ng=2
+Xn2neg       xdut.bp          xdut.xvdta.sn2   0                nreplica w=1.75u l=0.5u ng=1
+Xp2pos       xdut.lp          xdut.xvdta.sp2   xdut.xvdta.sp2   preplica w=3.5u l=0.5u ng=2
+Xn2pos       xdut.lp          xdut.xvdta.sn2   0                nreplica w=1.75u l=0.5u ng=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* one run a code, tone at a fifth of the corner
+foreach code 0 1 2 3
+  let level0 = vdd * (($code eq 1) or ($code eq 3))
+  let level1 = vdd * ($code ge 2)
+  alter vcode0 dc = $&level0
+  alter vcode1 dc = $&level1
+  let tone = 2e6 * (2 ^ $code) / 5
+  alter @vsrc[sin] = [ $&vcm 0.2 $&tone ]
+  let period = 1 / tone
+  let step = period / 200
+  let stop = 4 * period
+  tran $&step $&stop 0 $&step
+
+  * drain-source voltages from the named nets, PMOS counted positive
+  let vds_p1tail = v(vdda) - v(xdut.xvdta.sp1)
+  let vds_n1tail = v(xdut.xvdta.sn1)
+  let vds_p1in   = v(xdut.xvdta.sp1) - v(xdut.xvdta.dp1)
+  let vds_n1in   = v(xdut.xvdta.dn1) - v(xdut.xvdta.sn1)
+  let vds_p1cas  = v(xdut.xvdta.dp1)
+  let vds_n1cas  = v(vdda) - v(xdut.xvdta.dn1)
+  let vds_p1out  = v(xdut.xvdta.sp1) - v(xdut.bp)
+  let vds_n1out  = v(xdut.bp) - v(xdut.xvdta.sn1)
+  let vds_p2tail = v(vdda) - v(xdut.xvdta.sp2)
+  let vds_n2tail = v(xdut.xvdta.sn2)
+  let vds_p2neg  = v(xdut.xvdta.sp2) - v(xdut.bp)
+  let vds_n2neg  = v(xdut.bp) - v(xdut.xvdta.sn2)
+  let vds_p2pos  = v(xdut.xvdta.sp2) - v(xdut.lp)
+  let vds_n2pos  = v(xdut.lp) - v(xdut.xvdta.sn2)
+
+  * saturation voltages of the replicas
+  let vdsat_p1tail = abs(@n.xp1tail.xdevice.nsg13_hv_pmos[vdss])
+  let vdsat_n1tail = abs(@n.xn1tail.xdevice.nsg13_hv_nmos[vdss])
+  let vdsat_p1in   = abs(@n.xp1in.xdevice.nsg13_hv_pmos[vdss])
+  let vdsat_n1in   = abs(@n.xn1in.xdevice.nsg13_hv_nmos[vdss])
+  let vdsat_p1cas  = abs(@n.xp1cas.xdevice.nsg13_hv_pmos[vdss])
+  let vdsat_n1cas  = abs(@n.xn1cas.xdevice.nsg13_hv_nmos[vdss])
+  let vdsat_p1out  = abs(@n.xp1out.xdevice.nsg13_hv_pmos[vdss])
+  let vdsat_n1out  = abs(@n.xn1out.xdevice.nsg13_hv_nmos[vdss])
+  let vdsat_p2tail = abs(@n.xp2tail.xdevice.nsg13_hv_pmos[vdss])
+  let vdsat_n2tail = abs(@n.xn2tail.xdevice.nsg13_hv_nmos[vdss])
+  let vdsat_p2neg  = abs(@n.xp2neg.xdevice.nsg13_hv_pmos[vdss])
+  let vdsat_n2neg  = abs(@n.xn2neg.xdevice.nsg13_hv_nmos[vdss])
+  let vdsat_p2pos  = abs(@n.xp2pos.xdevice.nsg13_hv_pmos[vdss])
+  let vdsat_n2pos  = abs(@n.xn2pos.xdevice.nsg13_hv_nmos[vdss])
+
+  wrdata swing_code{$code}.dat vds_p1tail vdsat_p1tail vds_n1tail vdsat_n1tail vds_p1in vdsat_p1in vds_n1in vdsat_n1in vds_p1cas vdsat_p1cas vds_n1cas vdsat_n1cas vds_p1out vdsat_p1out vds_n1out vdsat_n1out vds_p2tail vdsat_p2tail vds_n2tail vdsat_n2tail vds_p2neg vdsat_p2neg vds_n2neg vdsat_n2neg vds_p2pos vdsat_p2pos vds_n2pos vdsat_n2pos
+end
+.endc
+.end

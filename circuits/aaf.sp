@@ -1,0 +1,47 @@
+*------------------------------------------------------------------------------
+* aaf.sp             anti-alias filter top level
+*------------------------------------------------------------------------------
+.include vdta.sp
+.include bias.sp
+.include bank.sp
+.include buffer.sp
+.include decoder.sp
+
+.subckt aaf vdda vssa in out code0 code1 en
+
+*------------------------------------------------------------------------------
+* control and bias
+*------------------------------------------------------------------------------
+xdecoder vdda vssa code0 code1 en rdy sw1 sw2 sw4 pc pcb ena enb decoder
+xbias    vdda vssa ena enb pb nb rdy bias
+
+*------------------------------------------------------------------------------
+* biquad core
+*------------------------------------------------------------------------------
+xvdta    vdda vssa in lp bp lp lp bp pb nb vdta
+xbank2   bp in vdda vssa pc pcb sw1 sw2 sw4 bank
+xbank1   lp in vdda vssa pc pcb sw1 sw2 sw4 bank
+
+*------------------------------------------------------------------------------
+* output buffer, unity feedback
+*------------------------------------------------------------------------------
+xbuffer  vdda vssa lp out out nb enb buffer
+
+*------------------------------------------------------------------------------
+* estimated top-level wire loads
+*------------------------------------------------------------------------------
+* Filter nodes run from the VDTA to both banks and the buffer, so they carry
+* the longest wires. Each estimate is about 0.1 fF/um of Metal2 to Metal4.
+cwire_in   in   vssa 25f
+cwire_bp   bp   vssa 20f
+cwire_lp   lp   vssa 30f
+cwire_out  out  vssa 20f
+cwire_pb   pb   vssa 15f
+cwire_nb   nb   vssa 25f
+cwire_sw1  sw1  vssa 15f
+cwire_sw2  sw2  vssa 15f
+cwire_sw4  sw4  vssa 15f
+cwire_pc   pc   vssa 15f
+cwire_pcb  pcb  vssa 15f
+
+.ends aaf
