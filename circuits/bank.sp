@@ -8,13 +8,13 @@
 *------------------------------------------------------------------------------
 * Each segment is drawn as k units plus Cp_k, the load it leaves on top when its
 * switch is off (plate estimate and switch drain in series with the segment).
-* The fixed unit gives up those loads, the precharge gate's 3.5 fF and 40 fF
-* held for the rest of the node (VDTA, buffer input, wiring). The 40 fF is a
-* placeholder until the top level is extracted. Every code then sees exactly
-* 1, 2, 4 or 8 pF at typical.
+* The fixed unit gives up those loads, the precharge gate's 3.5 fF and 175 fF
+* for the rest of the node (VDTA gates and drains, buffer input, wiring), the
+* mean of bp and lp taken from the whole filter's corner ratios at typical.
+* Every code then sees 1, 2, 4 or 8 units at typical.
 
 * fixed unit
-xfixed   top  vssa  cap_cmim  w=21.52u   l=21.52u    $ 1 pF less 88.1 fF of node loads
+xfixed   top  vssa  cap_cmim  w=22.71u   l=22.71u    $ 1 pF less 223 fF of node loads
 
 * segment 1
 xseg1    top  bot1  cap_cmim  w=25.87u   l=25.875u   $ 1 pF plus Cp1 of 8.1 fF

@@ -274,3 +274,34 @@ def test_swing_needs_device_columns(tmp_path):
     path = write_table(tmp_path / "c.dat", {"time": time, "vout": time})
     with pytest.raises(MeasureError):
         swing.measure(path, 2e6)
+
+
+# ---------------------------------------------------------------------------
+# the swing bench's replicas follow the VDTA
+# ---------------------------------------------------------------------------
+
+def device_sizes(path, pattern):
+    import re
+    sizes = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(pattern, line)
+            if match:
+                sizes[match.group(1)] = match.group(2)
+    return sizes
+
+
+def test_swing_replicas_match_vdta():
+    import os
+    root = os.path.join(os.path.dirname(__file__), "..")
+    circuit = device_sizes(
+        os.path.join(root, "circuits", "vdta.sp"),
+        r"x(\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_hv_[np]mos\s+"
+        r"(w=\S+\s+l=\S+\s+ng=\d+)")
+    bench = device_sizes(
+        os.path.join(root, "benches", "swing.sp"),
+        r"X(\w+)\s+\S+\s+\S+\s+\S+\s+[np]replica\s+(w=\S+\s+l=\S+\s+ng=\d+)")
+    normal = lambda text: " ".join(text.split())
+    assert len(circuit) == 14
+    assert {name: normal(size) for name, size in circuit.items()} \
+        == {name: normal(size) for name, size in bench.items()}
