@@ -10,7 +10,7 @@
 
 xnref      nb       nb       vssa   vssa  sg13_hv_nmos w=40u  l=1u   ng=4 ; four units, defines nb at a quarter of the impedance
 xnres      pb       nb       degen  vssa  sg13_hv_nmos w=40u  l=1u   ng=4 ; K = 4 units
-xres       degen    vssa     vssa         rppd         w=2u   l=105.5u b=0  ; 14 kohm, Iu = 5 uA at typical
+xres       degen    vssa     vssa         rppd         w=2u   l=105.5u b=0  ; 13.7 kohm, trimmed for the corner at 0.94 of nominal
 xpref      pb       pb       vdda   vdda  sg13_hv_pmos w=20u  l=1u   ng=1 ; unit source, defines pb
 xpmir      nb       pb       vdda   vdda  sg13_hv_pmos w=80u  l=1u   ng=4 ; four units into xnref
 

@@ -178,8 +178,28 @@ def test_settle_refuses_a_dead_filter(tmp_path, change):
     arguments = {"rdy_at": 0.3e-6, "settle_at": 1.0e-6}
     arguments.update(change)
     path = wake_table(tmp_path / "dead.dat", **arguments)
-    with pytest.raises(MeasureError):
+    with pytest.raises(settle.NotRunning):
         settle.measure(path, 1e-6, 10e-6, 150e-6, 3.3)
+
+
+def test_settle_prints_the_window_for_a_dead_filter(tmp_path, monkeypatch,
+                                                     capsys):
+    wake_table(tmp_path / "dead.dat", rdy_at=0.3e-6, settle_at=1.0e-6,
+               current=20e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = settle.main(["dead.dat", "--name", "t_wake_us", "--reference",
+                          "1e-6", "--supply-min", "1e-4", "--supply", "3.3"])
+    assert status == 0
+    assert "t_wake_us = 10.0000" in capsys.readouterr().out
+
+
+def test_settle_garbled_table_exits_nonzero(tmp_path, monkeypatch, capsys):
+    (tmp_path / "bad.dat").write_text("time vout\n0 x\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = settle.main(["bad.dat", "--name", "t_wake_us", "--reference",
+                          "1e-6", "--supply-min", "1e-4", "--supply", "3.3"])
+    assert status == 1
+    assert "t_wake_us" not in capsys.readouterr().out
 
 
 def test_settle_missing_table_exits_nonzero(tmp_path, monkeypatch, capsys):

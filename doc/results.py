@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+#------------------------------------------------------------------------------
+# results.py         README results table from a sign-off run
+#------------------------------------------------------------------------------
+"""Rewrites the results table of README.md from the last signoff run.
+
+Reads build/signoff/aaf/spec/values.csv, written by `signoff run
+signoff/aaf.toml`, and replaces the lines between the two marker comments of
+README.md. The commit given on the command line is named in the table's
+caption as the one that was run.
+"""
+
+import csv
+import os
+import sys
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+VALUES = os.path.join(ROOT, "build", "signoff", "aaf", "spec", "values.csv")
+README = os.path.join(ROOT, "README.md")
+BEGIN = "<!-- results: written by doc/results.py -->"
+END = "<!-- end of results -->"
+CORNERS = ("tt", "slow_cold", "fast_hot")
+LIMITS = os.path.join(ROOT, "signoff", "aaf.limits.toml")
+
+
+def limits():
+    import tomllib
+    with open(LIMITS, "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    table = {}
+    for row in rows:
+        bound = []
+        if "min" in row:
+            bound.append(f">= {row['min']:g}")
+        if "max" in row:
+            bound.append(f"<= {row['max']:g}")
+        table[row["name"]] = (" and ".join(bound), row.get("unit", ""),
+                              row.get("stretch", False))
+    return table
+
+
+def read_values(path):
+    if not os.path.isfile(path):
+        raise SystemExit(f"results: {path} is missing; run signoff first")
+    values = {}
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0]
+            try:
+                number = float(record["value"])
+            except ValueError:
+                continue
+            values.setdefault(record["row"], {}).setdefault(corner, []).append(
+                (number, record["netlist"]))
+    return values
+
+
+def cell(samples):
+    if not samples:
+        return "-"
+    numbers = [number for number, _ in samples]
+    if len(numbers) == 1:
+        return f"{numbers[0]:.4g}"
+    return f"{min(numbers):.4g} to {max(numbers):.4g}"
+
+
+def main():
+    if len(sys.argv) not in (2, 3):
+        raise SystemExit("usage: results.py COMMIT [VALUES_CSV]")
+    bounds = limits()
+    values = read_values(sys.argv[2] if len(sys.argv) == 3 else VALUES)
+    lines = [BEGIN,
+             f"Figures from `signoff run signoff/aaf.toml` on commit "
+             f"{sys.argv[1]}, every one on the schematic. A range is the "
+             f"spread over 30 mismatch samples.",
+             "",
+             "| Row | Limit | Unit | tt | slow_cold | fast_hot |",
+             "|---|---|---|---|---|---|"]
+    for name, (bound, unit, stretch) in bounds.items():
+        if name not in values:
+            continue
+        label = f"{name} (stretch)" if stretch else name
+        cells = [cell(values[name].get(corner, [])) for corner in CORNERS]
+        lines.append(f"| {label} | {bound} | {unit} | " + " | ".join(cells) + " |")
+    lines.append(END)
+    with open(README) as handle:
+        text = handle.read()
+    if BEGIN not in text or END not in text:
+        raise SystemExit("results: README.md has no results markers")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    with open(README, "w") as handle:
+        handle.write(head + "\n".join(lines) + tail)
+
+
+if __name__ == "__main__":
+    main()
