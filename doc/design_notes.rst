@@ -81,12 +81,22 @@ THD at code 3, slow and cold, was 1.09 % with the buffer in place and 0.24 %
 with it replaced by an ideal follower (``thd``, code 3 alone). The buffer's
 tail drain follows the input, and its gate-drain capacitance (380 um wide)
 rippled nb by several millivolts at 3.2 MHz. Every VDTA sink hangs on nb, so
-the FCS tails were modulated at the signal frequency. The same effect lowered
-the gain at the higher codes. A local line copied from nb through a PMOS
-mirror removed the ripple (0.28 %) but raised the supply current by 60 uA,
-because the mirror devices ran at Vds far from their references. The tail
-gate is now fed from nb through a 100 kohm rhigh resistor with 2 pF of
-cap_cmim to vssa, which carries no DC and keeps the ratio exact.
+the FCS tails were modulated at the signal frequency, which also cost gain at
+the higher codes. Three fixes were tried:
+
+- A local tail line copied from nb through a PMOS mirror gave 0.28 %, but
+  raised the supply current by 60 uA, because the copy ran at a Vds far from
+  its reference.
+- An RC low-pass (50 to 100 kohm of rhigh, 1 to 2 pF of cap_cmim) between nb
+  and the tail gate gave 0.4 to 0.7 %, but loaded nb during start-up and
+  stretched the wake-up at slow and cold from 0.4 to 1.6 to 3.3 us.
+- The bias core's nb diode and the PMOS leg that feeds it were widened to
+  four units each. The diode keeps its current density, so nb keeps its
+  voltage and every mirror its ratio, while the line's impedance falls by
+  four. THD is now at most 0.49 % over the codes and corners, wake-up stays
+  under 0.25 us, and the supply current rose by 15 uA.
+
+The last fix was kept.
 
 1.9 Start-up fault not seen under a ramp at fast and hot
 --------------------------------------------------------

@@ -13,7 +13,8 @@ The plan of the filter was reviewed before design by reading and hand
 calculation. Each finding below names a case in which the plan fails, its
 severity, the fix now in the design (or the reason for none), and the run that
 covers it. Findings R1 to R14 came from the first review, findings R15 and R16
-from a second reading of the plan, and later rows from building the design.
+from a second reading of the plan, and findings B1 to B4 from building the
+design.
 A run that is named but not yet built is stated as such, and its item is
 listed in ``signoff/pending``.
 
@@ -43,9 +44,12 @@ The table below lists each finding with its failing case.
      - A dead bias core leaves the output at 0 V, which reads as settled at
        once.
      - major
-     - A time is printed only if the output ends within 30 mV of the input's
-       DC level and the supply current is above half its typical value.
-     - Planted fault ``startup_open`` against row ``startup``.
+     - The filter counts as woken only if the output ends within 30 mV of
+       the input's DC level and the supply current is above half its typical
+       value; otherwise the bench reports the whole 10 us window, which fails
+       the row.
+     - Planted fault ``startup_open`` (start-up kick disconnected) against
+       rows ``startup`` and ``wakeup``.
    * - R3
      - Vds - Vdsat by device name cannot be read once the VDTA is extracted.
      - blocker
@@ -130,7 +134,38 @@ The table below lists each finding with its failing case.
      - The wake-up and start-up benches read a bypassed filter as settled
        while the precharge still ties the output to the input.
      - major
-     - A time is printed only if rdy is high and pc low at the end of the
-       window, and the time is the later of rdy rising and the output's last
-       entry into the 2 mV band.
+     - The filter also counts as woken only if rdy is high and pc low at the
+       end of the window, and the time is the later of rdy rising and the
+       output's last entry into the 2 mV band.
      - Rows ``wakeup`` and ``startup``; unit tests of the settling script.
+   * - B1
+     - The whole filter's ratios came to 1.94, 1.90 and 1.83 at typical,
+       because the filter nodes carry about 0.27 pF of VDTA and buffer
+       capacitance against the bank's 40 fF estimate.
+     - major
+     - The fixed unit is trimmed for the mean node parasitic of bp and lp,
+       taken from the whole filter.
+     - Rows ``ratio_1_0`` to ``ratio_3_2`` with 30 samples at every corner.
+   * - B2
+     - THD at code 3, slow and cold, reached 1.09 %, because the buffer's
+       tail rippled the shared nb line through its gate-drain capacitance
+       and modulated every VDTA sink.
+     - major
+     - The nb diode of the bias core is four units wide, which lowers the
+       line's impedance by four at the same voltage.
+     - Rows ``thd_code0`` to ``thd_code3`` at every corner.
+   * - B3
+     - A dead bias core gave no figure at all, which the faults check counts
+       as an error rather than a catch.
+     - minor
+     - A filter that has not woken reports the whole window as its time.
+     - Planted fault ``startup_open``; unit tests of the settling script.
+   * - B4
+     - With the start-up kick disconnected, a 100 ns supply ramp at fast and
+       hot starts the core by itself, so row ``startup`` cannot catch that
+       fault at that corner.
+     - minor
+     - None in the circuit, because the core starting is correct behaviour.
+       The fault is also aimed at row ``wakeup``, which catches it at every
+       corner.
+     - Planted faults ``startup_open_ramp`` and ``startup_open_enable``.

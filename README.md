@@ -1,0 +1,158 @@
+# AAF: Selectable-Corner Anti-Alias Filter
+
+The AAF is a second-order Butterworth low-pass filter for the SAR ADC input of
+a mixed-signal microcontroller on IHP SG13G2. A 2-bit code selects a corner of
+2, 4, 8 or 16 MHz, held within 30 % of nominal without trimming. It runs from
+one analog supply of 2.7 to 3.6 V over -40 to 125 C, takes a single-ended
+input at a 1.35 V common mode and drives a 2 pF sampling capacitor.
+
+## 1 Design
+
+The filter is a single-VDTA Gm-C biquad. Both transconductors are
+Arbel-Goldminz floating current sources (FCS) in sg13_hv MOS. FCS1 compares
+the input with the low-pass node and drives the band-pass node from the branch
+gated by the low-pass node. FCS2 returns each branch's drains to its own gate
+and acts as a floating conductance between the band-pass and low-pass nodes.
+With equal banks C and gm1 = 2 gm2 the response is
+
+    H(s) = gm1 gm2 / (s^2 C^2 + 2 s gm2 C + gm1 gm2),   w0 = sqrt(2) gm2 / C,   Q = 0.707
+
+A constant-gm bias on rppd sets every gm proportional to 1/R, so the corner
+follows 1/(R C) of the passives. Both banks hold a fixed unit plus segments of
+1, 2 and 4 units of cap_cmim, switched at their ground ends, and a 3.3 V gate
+decoder sets 1, 2, 4 or 8 units in both at once. A single-stage NMOS-input OTA
+in unity feedback drives the output.
+
+    code0 code1 en --> decoder --> sw1 sw2 sw4, pc pcb, ena enb
+    ena enb --> bias (constant gm on rppd, start-up) --> pb nb rdy --> decoder
+    in --> vdta.p        bp = vdta.z = vdta.xn ----- bank C2 (pre = in)
+                         lp = vdta.n = vdta.zr = vdta.xp ----- bank C1 (pre = in)
+    lp --> buffer.inp    out = buffer.out = buffer.inn --> 2 pF
+
+In power-down the bias lines are clamped, every segment is on, the precharge
+gates hold both filter nodes at the input, and out is pulled to vssa. When en
+rises, the bias starts and raises rdy, and only then do the precharge gates
+open and the code take over the switches.
+
+The blocks are hand-written SPICE subcircuits, one a file in `circuits/`.
+
+| File | Cell | Function |
+|---|---|---|
+| vdta.sp | vdta | FCS1 and FCS2 with their tails; inner nets sp1, sn1, sp2, sn2, dp1, dn1 |
+| bias.sp | bias | constant-gm core on rppd, level-sensitive start-up, clamps, rdy |
+| bank.sp | bank | cap_cmim fixed unit and switched segments, precharge gate |
+| buffer.sp | buffer | NMOS-input OTA, out pulled to vssa in power-down |
+| decoder.sp | decoder | sg13_hv static CMOS gates for the code table |
+| aaf.sp | aaf | top level with estimated wire loads |
+
+## 2 Pins
+
+The top cell `aaf` has the following pins. Code and enable are at the analog
+supply level.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdda | supply | 2.7 to 3.6 V |
+| vssa | ground | |
+| in | input | single-ended, 1.35 V common mode, 200 mV peak |
+| out | output | drives 2 pF, held at vssa in power-down |
+| code0 | input | corner select, LSB |
+| code1 | input | corner select, MSB |
+| en | input | high for operation, low for power-down |
+
+The decoder sets the segments from the code once en and rdy are both high.
+
+| code1 code0 | Corner | Units per bank |
+|---|---|---|
+| 0 0 | 2 MHz | 8 |
+| 0 1 | 4 MHz | 4 |
+| 1 0 | 8 MHz | 2 |
+| 1 1 | 16 MHz | 1 |
+
+## 3 Results
+
+The table below holds every row that has a figure. All figures come from the
+schematic with the kit's junction areas and estimated wire and plate loads.
+Supply current is bounded at typical and power-down current at fast and hot
+only, so those rows have no other corner. The corners are typical (tt, 3.3 V,
+27 C), slow_cold (ss, 2.7 V, -40 C, passives high) and fast_hot (ff, 3.6 V,
+125 C, passives low).
+
+<!-- results: written by doc/results.py -->
+Figures from `signoff run signoff/aaf.toml` on commit 737f3fc, every one on the schematic. A range is the spread over 30 mismatch samples.
+
+| Row | Limit | Unit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| fc_code0 | >= 1.4 and <= 2.6 | MHz | 1.888 | 1.625 | 2.13 |
+| fc_code1 | >= 2.8 and <= 5.2 | MHz | 3.772 | 3.254 | 4.241 |
+| fc_code2 | >= 5.6 and <= 10.4 | MHz | 7.526 | 6.531 | 8.405 |
+| fc_code3 | >= 11.2 and <= 20.8 | MHz | 15.1 | 13.24 | 16.66 |
+| ratio_1_0 | >= 1.9 and <= 2.1 |  | 1.996 to 1.998 | 2.002 to 2.004 | 1.989 to 1.991 |
+| ratio_2_1 | >= 1.9 and <= 2.1 |  | 1.994 to 1.997 | 2.005 to 2.008 | 1.98 to 1.983 |
+| ratio_3_2 | >= 1.9 and <= 2.1 |  | 2.002 to 2.008 | 2.023 to 2.029 | 1.979 to 1.984 |
+| peaking_code0 | <= 0.5 | dB | 0 | 0 | 0 |
+| peaking_code1 | <= 0.5 | dB | 0 | 0 | 0 |
+| peaking_code2 | <= 0.5 | dB | 0 | 0 | 0 |
+| peaking_code3 | <= 0.5 | dB | 0 | 0 | 0 |
+| thd_code0 | <= 1 | % | 0.2488 | 0.4869 | 0.2707 |
+| thd_code1 | <= 1 | % | 0.2619 | 0.4821 | 0.3179 |
+| thd_code2 | <= 1 | % | 0.2765 | 0.4603 | 0.3754 |
+| thd_code3 | <= 1 | % | 0.2635 | 0.396 | 0.425 |
+| idd_code0 | <= 400 | uA | 292.8 | - | - |
+| idd_code1 | <= 400 | uA | 292.8 | - | - |
+| idd_code2 | <= 400 | uA | 292.8 | - | - |
+| idd_code3 | <= 400 | uA | 292.8 | - | - |
+| ipd | <= 1 | uA | - | - | 0.02547 |
+| wakeup | <= 2 | us | 0.1118 | 0.1383 | 0.2118 |
+| startup | <= 2 | us | 0.0752 | 0.1999 | 0.2621 |
+| stack_swing | >= 0 | mV | - | 117.1 | - |
+| buffer_ugb | >= 50 | MHz | 113.7 | 98.4 | 123.7 |
+| buffer_pm | >= 60 | deg | 77.07 | 77.66 | 76.52 |
+| function_typical_pass | <= 1 | dB | 0.5036 | - | - |
+| function_typical_stop | >= 20 | dB | 30.06 | - | - |
+| function_pass | <= 1 | dB | 0.5036 | 0.5414 | 0.5385 |
+| function_stop | >= 20 | dB | 30.06 | 33.92 | 27.26 |
+| noise_code3 (stretch) | <= 200 | uVrms | 180 | 150.5 | 220 |
+<!-- end of results -->
+
+The response and a wake-up at typical are shown below (made by
+`doc/plots.py`, schematic, typical corner).
+
+![Response at each code](doc/response.png)
+
+![Wake-up at code 0](doc/wakeup.png)
+
+Rail-to-rail gates (decoder, switches, precharge gates, clamps) see up to
+3.6 V, above the kit's 3.3 V rating for short thick-oxide gates. They are drawn
+at 0.6 um (NMOS) and 0.5 um (PMOS) or longer.
+
+## 4 Use
+
+Two commands serve a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`,
+ngspice and `signoff` installed. The first runs the filter at typical and
+prints the corner of each code. The second installs the Python packages the
+tests import and runs the tests (the unit tests of the post scripts, then the
+whole sign-off, then the open items).
+
+    make typical
+    bash .ci/run
+
+`make test` is the test command itself, `make bench BENCH=thd CORNER=slow_cold`
+runs one bench at one corner, and `make plots` redraws the datasheet curves.
+
+## 5 Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine.
+`signoff run signoff/aaf.toml` runs every bench in `benches/` at the three
+corners, with 30 fixed-seed mismatch samples for the ratio rows, plants the
+faults in `tests/faults/` in a copy, and holds every figure to the
+specification's limits in `signoff/aaf.limits.toml`. Only its last line
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending`.
+
+## 6 Open items
+
+The real-number model, the control RTL, its stock-flow script and the VDTA
+layout are not built yet, so the model, logic and flow rows and the layout and
+logic faults stand in `signoff/pending`, each with its reason. The stretch
+goal for noise is missed on the schematic and is listed there too.
