@@ -6,7 +6,7 @@ PYTHON  ?= python3
 BENCH   ?= ac
 CORNER  ?= tt
 
-.PHONY: all typical bench unit signoff pending test plots clean
+.PHONY: all typical bench unit signoff pending test plots crossings clean
 
 all: test
 
@@ -32,6 +32,10 @@ pending:
 test: unit
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# benches at the corner crossings, outside CI
+crossings:
+	bash scripts/crossings.sh
 
 # datasheet curves from typical runs
 plots:

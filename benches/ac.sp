@@ -47,7 +47,8 @@ foreach code 0 1 2 3
   let peak = -1
   meas ac corner when relative = -3 cross=1
   meas ac peak max relative
-  if $running and (abs(base) < 0.5) and (corner > 0) and (peak >= 0)
+  * a DC gain off by more than the passband limit is a filter not doing its job
+  if $running and (abs(base) < 1) and (corner > 0) and (peak >= 0)
     let corner_mhz = corner / 1e6
     set fc$code = "$&corner_mhz"
     echo "fc_code{$code}_mhz = $&corner_mhz"

@@ -110,6 +110,12 @@ foreach code 0 1 2 3
   let vdsat_p2pos  = abs(@n.xp2pos.xdevice.nsg13_hv_pmos[vdss])
   let vdsat_n2pos  = abs(@n.xn2pos.xdevice.nsg13_hv_nmos[vdss])
 
+  * judged only with the filter running
+  let last = length(time) - 1
+  if (v(xdut.rdy)[last] lt vdd / 2) or (v(xdut.pc)[last] gt vdd / 2)
+    echo "swing: code $code not running, no table"
+    continue
+  end
   wrdata swing_code{$code}.dat vds_p1tail vdsat_p1tail vds_n1tail vdsat_n1tail vds_p1in vdsat_p1in vds_n1in vdsat_n1in vds_p1cas vdsat_p1cas vds_n1cas vdsat_n1cas vds_p1out vdsat_p1out vds_n1out vdsat_n1out vds_p2tail vdsat_p2tail vds_n2tail vdsat_n2tail vds_p2neg vdsat_p2neg vds_n2neg vdsat_n2neg vds_p2pos vdsat_p2pos vds_n2pos vdsat_n2pos
 end
 .endc
