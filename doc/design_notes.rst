@@ -107,3 +107,77 @@ cold. At fast and hot the 100 ns supply ramp couples enough charge into the
 core to start it without the kick. This is a property of the core, not of the
 bench, so the planted fault is checked against row ``wakeup`` at every corner
 and against row ``startup`` where the ramp does not start the core.
+
+1.10 Bench guard refused a working filter
+-----------------------------------------
+
+The ac bench first refused any code whose DC gain was off by more than
+0.5 dB, as a guard against a filter latched to a rail or left in bypass. At
+2.7 V and 125 C the DC gain is -0.50 dB while the filter works, and the bench
+printed no corner at all. The guard now takes the passband limit of the
+function rows, 1 dB, as the bound of a filter doing its job.
+
+2 Crossings
+===========
+
+The benches were run once outside CI at the crossings that the
+specification's ranges allow, by ``make crossings`` (scripts/crossings.sh) on
+commit bdf89aa, on the schematic and without mismatch. The crossings are slow
+and hot (ss, 2.7 V, 125 C, passives high), fast and cold (ff, 3.6 V, -40 C,
+passives low) and fast and hot at low supply (ff, 2.7 V, 125 C, passives
+low). Passives against the transistor corners were not run, because
+``signoff sim`` sets the passive corner with the process corner. The table
+below gives the figures that moved most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow and hot
+     - Fast and cold
+     - Fast and hot, 2.7 V
+   * - fc at code 0, 1, 2, 3 (MHz)
+     - 1.363, 2.731, 5.489, 11.18
+     - 2.641, 5.256, 10.40, 20.58
+     - 2.018, 4.016, 7.958, 15.79
+   * - Worst THD over the codes (%)
+     - 0.374
+     - 0.208
+     - 0.350
+   * - Least saturation margin (mV)
+     - 93
+     - 244
+     - 163
+   * - Wake-up, start-up (us)
+     - 0.45, 0.42
+     - 0.19, 0.17
+     - 0.37, 0.37
+   * - Buffer UGB (MHz), phase margin (deg)
+     - 92, 77.7
+     - 137, 76.4
+     - 115, 76.7
+   * - Passband error, stopband loss (dB)
+     - 0.67, 35.3
+     - 0.44, 24.9
+     - 0.59, 28.3
+   * - Supply current (uA), power-down current (nA)
+     - 299, 5.0
+     - 310, 0.2
+     - 393, 22.5
+   * - Noise at code 3 (uVrms)
+     - 209
+     - 158
+     - 219
+
+Every row holds at the crossings except the corner frequency, which leaves the
+30 % window at slow and hot (0.68 of nominal at code 0) and at fast and cold
+(1.32 of nominal at code 0), with the stretch noise goal missed at two
+crossings. Between -40 and 125 C the corner falls by 16 % at slow process and
+by 19 % at fast process, where rppd's temperature coefficient accounts for
+about 3 %. The rest is gm tracking 1/R poorly over temperature, because the
+FCS input devices run at four times the core device's current density and at
+half its length. The spread is 1.94 from the lowest to the highest corner
+against 1.86 for the window, so centring alone cannot recover it. The fix
+belongs to the corner work: FCS input devices at the core's density and
+length, or a core device matched to them. The case stays in
+``signoff/pending``.

@@ -37,22 +37,13 @@ def test_missing_table_fails(tmp_path):
         waveform.read_table(str(tmp_path / "none.dat"), ["vout"])
 
 
-def test_garbled_row_fails(tmp_path):
+@pytest.mark.parametrize("extra", ["1.0e-6 nonsense\n", "2.0e-6\n"])
+def test_garbled_or_short_row_fails(tmp_path, extra):
     path = tmp_path / "bad.dat"
     time = np.linspace(0, 1e-6, 20)
     write_table(path, {"time": time, "vout": time})
     with open(path, "a") as handle:
-        handle.write("1.0e-6 nonsense\n")
-    with pytest.raises(MeasureError):
-        waveform.read_table(str(path), ["vout"])
-
-
-def test_short_row_fails(tmp_path):
-    path = tmp_path / "short.dat"
-    time = np.linspace(0, 1e-6, 20)
-    write_table(path, {"time": time, "vout": time})
-    with open(path, "a") as handle:
-        handle.write("2.0e-6\n")
+        handle.write(extra)
     with pytest.raises(MeasureError):
         waveform.read_table(str(path), ["vout"])
 
@@ -193,18 +184,13 @@ def test_settle_prints_the_window_for_a_dead_filter(tmp_path, monkeypatch,
     assert "t_wake_us = 10.0000" in capsys.readouterr().out
 
 
-def test_settle_garbled_table_exits_nonzero(tmp_path, monkeypatch, capsys):
-    (tmp_path / "bad.dat").write_text("time vout\n0 x\n")
+@pytest.mark.parametrize("content", ["time vout\n0 x\n", None])
+def test_settle_broken_table_exits_nonzero(tmp_path, monkeypatch, capsys,
+                                           content):
+    if content is not None:
+        (tmp_path / "run.dat").write_text(content)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    status = settle.main(["bad.dat", "--name", "t_wake_us", "--reference",
-                          "1e-6", "--supply-min", "1e-4", "--supply", "3.3"])
-    assert status == 1
-    assert "t_wake_us" not in capsys.readouterr().out
-
-
-def test_settle_missing_table_exits_nonzero(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    status = settle.main(["none.dat", "--name", "t_wake_us", "--reference",
+    status = settle.main(["run.dat", "--name", "t_wake_us", "--reference",
                           "1e-6", "--supply-min", "1e-4", "--supply", "3.3"])
     assert status == 1
     assert "t_wake_us" not in capsys.readouterr().out

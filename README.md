@@ -115,6 +115,11 @@ Figures from `signoff run signoff/aaf.toml` on commit 737f3fc, every one on the 
 | noise_code3 (stretch) | <= 200 | uVrms | 180 | 150.5 | 220 |
 <!-- end of results -->
 
+The benches were also run at the crossings outside CI (`make crossings`).
+There the corner frequency leaves the 30 % window at slow and hot (0.68 of
+nominal) and at fast and cold (1.32 of nominal), which stands in
+`signoff/pending` with its cause in `doc/design_notes.rst`.
+
 The response and a wake-up at typical are shown below (made by
 `doc/plots.py`, schematic, typical corner).
 
