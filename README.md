@@ -79,7 +79,7 @@ only, so those rows have no other corner. The corners are typical (tt, 3.3 V,
 125 C, passives low).
 
 <!-- results: written by doc/results.py -->
-Figures from `signoff run signoff/aaf.toml` on commit 737f3fc, every one on the schematic. A range is the spread over 30 mismatch samples.
+Figures from `signoff run signoff/aaf.toml` on commit c4508dc, every one on the schematic. A range is the spread over 30 mismatch samples.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -114,6 +114,13 @@ Figures from `signoff run signoff/aaf.toml` on commit 737f3fc, every one on the 
 | function_stop | >= 20 | dB | 30.06 | 33.92 | 27.26 |
 | noise_code3 (stretch) | <= 200 | uVrms | 180 | 150.5 | 220 |
 <!-- end of results -->
+
+The peaking rows read 0 dB because the response has no peak. The pole Q,
+read off the low-pass node's AC response where its phase is -90 degrees in a
+run outside the benches, is 0.66 to 0.68 at every code and corner, a few
+percent under 0.707 because of the conductances loading the filter nodes. The
+passband error of the function rows (about 0.5 dB) is mostly DC gain: about
+-0.3 dB from the VDTA's tails and -0.1 dB from the buffer's loop gain.
 
 The benches were also run at the crossings outside CI (`make crossings`).
 There the corner frequency leaves the 30 % window at slow and hot (0.68 of
