@@ -5,38 +5,33 @@
 .subckt buffer vdda vssa inp inn out nb enb
 
 *------------------------------------------------------------------------------
-* Tail
+* tail
 *------------------------------------------------------------------------------
-* 38 units, 190 uA at typical. At least 0.19 V over vdss at slow-cold, 1.15 V in
-Xtail      tail    nb      vssa    vssa    sg13_hv_nmos  w=380u  l=1u    ng=38
+Xtail      tail    nb      vssa    vssa    sg13_hv_nmos  w=380u  l=1u    ng=38  $ 38 units, 190 uA; 0.19 V over vdss at slow-cold, 1.15 V in
 
 *------------------------------------------------------------------------------
-* Input pair
+* input pair
 *------------------------------------------------------------------------------
-* gm 1.6 mS for 100 MHz into 2 pF. 0.7u for 37 dB of gain
-Xinp       mirror  inp     tail    vssa    sg13_hv_nmos  w=160u  l=0.7u  ng=16
-Xinn       out     inn     tail    vssa    sg13_hv_nmos  w=160u  l=0.7u  ng=16
+Xinp       mirror  inp     tail    vssa    sg13_hv_nmos  w=160u  l=0.7u  ng=16  $ gm 1.6 mS for 100 MHz into 2 pF, 0.7u for 37 dB
+Xinn       out     inn     tail    vssa    sg13_hv_nmos  w=160u  l=0.7u  ng=16  $ matches Xinp
 
 *------------------------------------------------------------------------------
-* Mirror load
+* mirror load
 *------------------------------------------------------------------------------
-* Long and narrow for low noise and offset. Mirror pole near 250 MHz
-Xdiode     mirror  mirror  vdda    vdda    sg13_hv_pmos  w=20u   l=1u    ng=2
-Xmirror    out     mirror  vdda    vdda    sg13_hv_pmos  w=20u   l=1u    ng=2
+Xdiode     mirror  mirror  vdda    vdda    sg13_hv_pmos  w=20u   l=1u    ng=2   $ long and narrow for noise and offset, pole near 250 MHz
+Xmirror    out     mirror  vdda    vdda    sg13_hv_pmos  w=20u   l=1u    ng=2   $ matches Xdiode
 
 *------------------------------------------------------------------------------
-* Power-down
+* power-down
 *------------------------------------------------------------------------------
-* The tail is shut off by the bias clamping nb to vssa. This switch only holds out
-* Rail-to-rail gate, so 0.6u. Small to keep its drain off the output node
-Xpulldown  out     enb     vssa    vssa    sg13_hv_nmos  w=1u    l=0.6u  ng=1
+* The tail is shut off by the bias clamping nb to vssa, so this switch only
+* holds out.
+Xpulldown  out     enb     vssa    vssa    sg13_hv_nmos  w=1u    l=0.6u  ng=1   $ rail-to-rail gate; small drain on out
 
 *------------------------------------------------------------------------------
-* Estimated wire loads
+* estimated wire loads
 *------------------------------------------------------------------------------
-* Mirror gate line across both PMOS, about 50 um
-Cwire_mirror  mirror  vssa  5f
-* Tail strap across 38 sink and 32 pair fingers, about 100 um
-Cwire_tail    tail    vssa  10f
+Cwire_mirror  mirror  vssa  5f                                                  $ mirror gate line, about 50 um
+Cwire_tail    tail    vssa  10f                                                 $ tail strap over 38 sink and 32 pair fingers
 
 .ends buffer

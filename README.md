@@ -150,7 +150,9 @@ whole sign-off, then the open items).
     bash .ci/run
 
 `make test` is the test command itself, `make bench BENCH=thd CORNER=slow_cold`
-runs one bench at one corner, and `make plots` redraws the datasheet curves.
+runs one bench at one corner, `make crossings` runs every bench at the
+corner crossings outside CI, and `make plots` redraws the datasheet curves
+(it needs matplotlib from PyPI).
 
 ## 5 Sign-off
 
