@@ -125,7 +125,7 @@ passband error of the function rows (about 0.5 dB) is mostly DC gain: about
 The benches were also run at the crossings outside CI (`make crossings`).
 There the corner frequency leaves the 30 % window at slow and hot (0.68 of
 nominal) and at fast and cold (1.32 of nominal), which stands in
-`signoff/pending` with its cause in `doc/design_notes.rst`.
+`signoff/pending`, with its cause in section 2 of the design notes.
 
 The response and a wake-up at typical are shown below (made by
 `doc/plots.py`, schematic, typical corner).
@@ -165,6 +165,9 @@ specification's limits in `signoff/aaf.limits.toml`. Only its last line
 is listed in `signoff/pending`.
 
 ## 6 Open items
+
+The design review of the plan and the design notes kept while building are in
+`doc/`.
 
 The real-number model, the control RTL, its stock-flow script and the VDTA
 layout are not built yet, so the model, logic and flow rows and the layout and
