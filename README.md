@@ -79,7 +79,7 @@ only, so those rows have no other corner. The corners are typical (tt, 3.3 V,
 125 C, passives low).
 
 <!-- results: written by doc/results.py -->
-Figures from `signoff run signoff/aaf.toml` on commit c4508dc, every one on the schematic. A range is the spread over 30 mismatch samples.
+Figures from `signoff run signoff/aaf.toml` on commit 4f2e5e8, every one on the schematic. A range is the spread over 30 mismatch samples.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
