@@ -13,7 +13,8 @@ AAF output buffer loop gain into the sampling capacitor
 Vdd     vdda    0       DC {vdd}
 Vena    ena     0       DC {vdd}
 Venb    enb     0       DC 0
-Vinp    inp     0       DC {vcm}
+Vinp    inp_drv 0       DC {vcm}
+Rinp    inp_drv inp     500
 Xbias   vdda 0 ena enb pb nb rdy bias
 Xbuffer vdda 0 inp inn out nb enb buffer
 Lloop   out     inn     1G
