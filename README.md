@@ -79,7 +79,7 @@ only, so those rows have no other corner. The corners are typical (tt, 3.3 V,
 125 C, passives low).
 
 <!-- results: written by doc/results.py -->
-Figures from `signoff run signoff/aaf.toml` on commit 4f2e5e8, every one on the schematic. A range is the spread over 30 mismatch samples.
+Figures from `signoff run signoff/aaf.toml` on commit 09daea3, every one on the schematic. A range is the spread over 30 mismatch samples.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -106,8 +106,8 @@ Figures from `signoff run signoff/aaf.toml` on commit 4f2e5e8, every one on the 
 | wakeup | <= 2 | us | 0.1118 | 0.1383 | 0.2118 |
 | startup | <= 2 | us | 0.0752 | 0.1999 | 0.2621 |
 | stack_swing | >= 0 | mV | - | 117.1 | - |
-| buffer_ugb | >= 50 | MHz | 113.7 | 98.4 | 123.7 |
-| buffer_pm | >= 60 | deg | 77.07 | 77.66 | 76.52 |
+| buffer_ugb | >= 50 | MHz | 111.7 | 96.98 | 121.2 |
+| buffer_pm | >= 60 | deg | 74.11 | 75.09 | 73.25 |
 | function_typical_pass | <= 1 | dB | 0.5036 | - | - |
 | function_typical_stop | >= 20 | dB | 30.06 | - | - |
 | function_pass | <= 1 | dB | 0.5036 | 0.5414 | 0.5385 |
