@@ -1,18 +1,8 @@
 *------------------------------------------------------------------------------
-* bias.sp            constant-gm bias with start-up and ready flag
+* bias.sp            bias start-up, ready flag and power-down clamps
 *------------------------------------------------------------------------------
 
 .subckt bias vdda vssa ena enb pb nb rdy
-
-*------------------------------------------------------------------------------
-* Constant-gm core
-*------------------------------------------------------------------------------
-
-xnref      nb       nb       vssa   vssa  sg13_hv_nmos w=40u  l=1u   ng=4 ; four units, defines nb at a quarter of the impedance
-xnres      pb       nb       degen  vssa  sg13_hv_nmos w=40u  l=1u   ng=4 ; K = 4 units
-xres       degen    vssa     vssa         rppd         w=2u   l=105.5u b=0  ; 13.7 kohm, trimmed for the corner at 0.94 of nominal
-xpref      pb       pb       vdda   vdda  sg13_hv_pmos w=20u  l=1u   ng=1 ; unit source, defines pb
-xpmir      nb       pb       vdda   vdda  sg13_hv_pmos w=80u  l=1u   ng=4 ; four units into xnref
 
 *------------------------------------------------------------------------------
 * Start-up

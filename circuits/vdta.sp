@@ -1,5 +1,5 @@
 *------------------------------------------------------------------------------
-* vdta.sp            two floating current sources of the biquad
+* vdta.sp            floating current sources and their constant-gm core
 *------------------------------------------------------------------------------
 
 .subckt vdta vdda vssa p n z zr xp xn pb nb
@@ -39,5 +39,15 @@ xp2neg    xn    z     sp2   sp2   sg13_hv_pmos w=3.5u  l=0.5u  ng=2 ; half of xp
 xn2neg    xn    z     sn2   vssa  sg13_hv_nmos w=1.75u l=0.5u  ng=1 ; half of xn1in
 xp2pos    xp    zr    sp2   sp2   sg13_hv_pmos w=3.5u  l=0.5u  ng=2 ; half of xp1in
 xn2pos    xp    zr    sn2   vssa  sg13_hv_nmos w=1.75u l=0.5u  ng=1 ; half of xn1in
+
+*------------------------------------------------------------------------------
+* constant-gm core, drives pb and nb
+*------------------------------------------------------------------------------
+
+xnref      nb       nb       vssa   vssa  sg13_hv_nmos w=40u  l=1u   ng=4 ; four units, defines nb at a quarter of the impedance
+xnres      pb       nb       degen  vssa  sg13_hv_nmos w=40u  l=1u   ng=4 ; K = 4 units
+xres       degen    vssa     vssa         rppd         w=2u   l=105.5u b=0  ; 13.7 kohm, trimmed for the corner at 0.94 of nominal
+xpref      pb       pb       vdda   vdda  sg13_hv_pmos w=20u  l=1u   ng=1 ; unit source, defines pb
+xpmir      nb       pb       vdda   vdda  sg13_hv_pmos w=80u  l=1u   ng=4 ; four units into xnref
 
 .ends vdta
