@@ -65,6 +65,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* Vdsat of the replicas at every point
+* A device parameter is kept over a transient only when it is saved, and an
+* unsaved @...[vdss] reads its last point for the whole run.
+save all
+save @n.xp1tail.xdevice.nsg13_hv_pmos[vdss] @n.xn1tail.xdevice.nsg13_hv_nmos[vdss]
+save @n.xp1in.xdevice.nsg13_hv_pmos[vdss]   @n.xn1in.xdevice.nsg13_hv_nmos[vdss]
+save @n.xp1cas.xdevice.nsg13_hv_pmos[vdss]  @n.xn1cas.xdevice.nsg13_hv_nmos[vdss]
+save @n.xp1out.xdevice.nsg13_hv_pmos[vdss]  @n.xn1out.xdevice.nsg13_hv_nmos[vdss]
+save @n.xp2tail.xdevice.nsg13_hv_pmos[vdss] @n.xn2tail.xdevice.nsg13_hv_nmos[vdss]
+save @n.xp2neg.xdevice.nsg13_hv_pmos[vdss]  @n.xn2neg.xdevice.nsg13_hv_nmos[vdss]
+save @n.xp2pos.xdevice.nsg13_hv_pmos[vdss]  @n.xn2pos.xdevice.nsg13_hv_nmos[vdss]
+
 * one run a code, tone at a fifth of the corner
 foreach code 0 1 2 3
   let level0 = vdd * (($code eq 1) or ($code eq 3))

@@ -1,8 +1,21 @@
-AAF wake-up from power-down
+AAF wake-up from power-down, then after a short power-down pulse
 *------------------------------------------------------------------------------
 * wakeup.sp          enable edge to settled output, code 0
 *------------------------------------------------------------------------------
 .include circuits/aaf.sp
+
+*------------------------------------------------------------------------------
+* schedule
+*------------------------------------------------------------------------------
+* Enable rises at 1 us. After the first 10 us window it falls for 200 ns and
+* a second 10 us window follows. A pulse of that length left the first cut's
+* weak bias stacks forward-biased and stopped the run at the rising edge.
+.param edge   = 2n
+.param twake  = 1u
+.param tdown  = 11.5u
+.param tagain = 11.7u
+.param tend   = {tagain + 10u}
+.csparam tend = {tend}
 
 *------------------------------------------------------------------------------
 * supply, input and pins
@@ -10,7 +23,8 @@ AAF wake-up from power-down
 Vdd     vdda    0       DC {vdd}
 Vsrc    src     0       DC {vcm}
 Rsrc    src     in      500
-Ven     en_drv  0       DC 0 PULSE(0 {vdd} 1u 2n 2n 1 2)
+Ven     en_drv  0       PWL(0 0 {twake} 0 {twake + edge} {vdd}
++                       {tdown} {vdd} {tdown + edge} 0 {tagain} 0 {tagain + edge} {vdd})
 Ren     en_drv  en      100
 Vcode0  c0_drv  0       DC 0
 Rcode0  c0_drv  code0   100
@@ -25,8 +39,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* enable rises at 1 us, window of 10 us
-tran 2n 11u 0 10n
+* both windows
+tran 2n $&tend 0 10n
 let vout = v(out)
 let vin = v(in)
 let rdy = v(xdut.rdy)

@@ -4,20 +4,24 @@
 
 .subckt bias vdda vssa ena enb pb nb rdy
 
+* Every device sees up to the full supply, so the NMOS keep l=0.6u or longer
+* and the PMOS l=0.5u or longer, the shortest gates that the kit rates.
+
 *------------------------------------------------------------------------------
 * Start-up
 *------------------------------------------------------------------------------
 
-* kick from pb into nb while dead is high
-xkick      pb       dead     nb     vssa  sg13_hv_nmos w=1u   l=1u   ng=1 ; off once dead falls
+* kick from pb into nb while dead is high, switched off in power-down
+xkick      pb       dead     kick   vssa  sg13_hv_nmos w=0.5u l=4u   ng=1 ; off once dead falls
+xkicken    kick     ena      nb     vssa  sg13_hv_nmos w=1u   l=0.6u ng=1
 
 * dead sensing
+* The weak loads are single long devices with their gates on the rails. A
+* stack of 10 um devices gated by ena and enb left series nodes of 0.15 fF
+* against 4 to 6 fF of channel coupling, and every edge drove them to between
+* -10 V and +11 V.
 xsense     dead     nb       vssa   vssa  sg13_hv_nmos w=10u  l=1u   ng=1 ; one unit, outruns the pull-up
-xweakp1    pullup1  enb      vdda   vdda  sg13_hv_pmos w=0.3u l=10u  ng=1 ; stack of four, under 1 uA
-xweakp2    pullup2  enb      pullup1 vdda sg13_hv_pmos w=0.3u l=10u  ng=1
-xweakp3    pullup3  enb      pullup2 vdda sg13_hv_pmos w=0.3u l=10u  ng=1
-xweakp4    dead     enb      pullup3 vdda sg13_hv_pmos w=0.3u l=10u  ng=1
-xdeadclr   dead     enb      vssa   vssa  sg13_hv_nmos w=1u   l=0.6u ng=1 ; rail-to-rail gate
+xweakp     dead     vssa     vdda   vdda  sg13_hv_pmos w=0.3u l=40u  ng=1 ; under 1 uA, dead high in power-down
 
 *------------------------------------------------------------------------------
 * Ready flag
@@ -28,16 +32,13 @@ xsensen    sense    nb       vssa   vssa  sg13_hv_nmos w=10u  l=1u   ng=1 ; one 
 xsensep    sense    sense    vdda   vdda  sg13_hv_pmos w=20u  l=1u   ng=1 ; local diode
 xalive     alive    sense    vdda   vdda  sg13_hv_pmos w=20u  l=1u   ng=1 ; one unit against the weak sink
 
-* weak sink
-xweakn1    pulldn1  ena      vssa   vssa  sg13_hv_nmos w=0.3u l=10u  ng=1 ; stack of eight, about 1.3 uA
-xweakn2    pulldn2  ena      pulldn1 vssa sg13_hv_nmos w=0.3u l=10u  ng=1
-xweakn3    pulldn3  ena      pulldn2 vssa sg13_hv_nmos w=0.3u l=10u  ng=1
-xweakn4    pulldn4  ena      pulldn3 vssa sg13_hv_nmos w=0.3u l=10u  ng=1
-xweakn5    pulldn5  ena      pulldn4 vssa sg13_hv_nmos w=0.3u l=10u  ng=1
-xweakn6    pulldn6  ena      pulldn5 vssa sg13_hv_nmos w=0.3u l=10u  ng=1
-xweakn7    pulldn7  ena      pulldn6 vssa sg13_hv_nmos w=0.3u l=10u  ng=1
-xweakn8    alive    ena      pulldn7 vssa sg13_hv_nmos w=0.3u l=10u  ng=1
-xaliveclr  alive    enb      vssa   vssa  sg13_hv_nmos w=1u   l=0.6u ng=1 ; rail-to-rail gate
+* weak sink and clear
+xweakn     alive    vdda     vssa   vssa  sg13_hv_nmos w=0.3u l=80u  ng=1 ; about 1.3 uA
+xaliveclr  alive    enb      vssa   vssa  sg13_hv_nmos w=1u   l=0.6u ng=1
+
+* The channel charge of xaliveclr, released as it turns off, pulled alive
+* 28 mV under vssa until the core ran. A half-width dummy on ena takes it back.
+xalivedum  alive    ena      alive  vssa  sg13_hv_nmos w=0.5u l=0.6u ng=1
 
 * The drain-to-well capacitance of xalive lifts alive during a fast supply
 * ramp while the weak sink is still off. An accumulation-mode load holds it
@@ -45,16 +46,16 @@ xaliveclr  alive    enb      vssa   vssa  sg13_hv_nmos w=1u   l=0.6u ng=1 ; rail
 xaliveload vssa     alive    vssa   vssa  sg13_hv_pmos w=8u   l=4u   ng=1 ; about 150 fF, well at vssa
 
 * output inverters
-xinv1p     alivebar alive    vdda   vdda  sg13_hv_pmos w=1u   l=0.5u ng=1 ; rail-to-rail gate
-xinv1n     alivebar alive    vssa   vssa  sg13_hv_nmos w=0.5u l=0.6u ng=1 ; rail-to-rail gate
-xinv2p     rdy      alivebar vdda   vdda  sg13_hv_pmos w=2u   l=0.5u ng=1 ; rail-to-rail gate
-xinv2n     rdy      alivebar vssa   vssa  sg13_hv_nmos w=1u   l=0.6u ng=1 ; rail-to-rail gate
+xinv1p     alivebar alive    vdda   vdda  sg13_hv_pmos w=1u   l=0.5u ng=1
+xinv1n     alivebar alive    vssa   vssa  sg13_hv_nmos w=0.5u l=0.6u ng=1
+xinv2p     rdy      alivebar vdda   vdda  sg13_hv_pmos w=2u   l=0.5u ng=1
+xinv2n     rdy      alivebar vssa   vssa  sg13_hv_nmos w=1u   l=0.6u ng=1
 
 *------------------------------------------------------------------------------
 * Power-down clamps
 *------------------------------------------------------------------------------
 
-xclampp    pb       ena      vdda   vdda  sg13_hv_pmos w=2u   l=0.5u ng=1 ; rail-to-rail gate
-xclampn    nb       enb      vssa   vssa  sg13_hv_nmos w=2u   l=0.6u ng=1 ; rail-to-rail gate
+xclampp    pb       ena      vdda   vdda  sg13_hv_pmos w=2u   l=0.5u ng=1
+xclampn    nb       enb      vssa   vssa  sg13_hv_nmos w=2u   l=0.6u ng=1
 
 .ends bias

@@ -3,8 +3,12 @@
 *------------------------------------------------------------------------------
 .subckt decoder vdda vssa code0 code1 en rdy sw1 sw2 sw4 pc pcb ena enb
 
-* Every gate sees the full supply, so NMOS use l=0.6u and PMOS l=0.5u. Widths
-* stay small to keep power-down leakage low. The loads still switch in 3 ns.
+* Every device sees up to the full supply of 3.6 V. The kit rates sg13_hv MOS
+* at 3.3 V maximum at 27 C, for l=0.6u and longer (NMOS) or l=0.5u and longer
+* (PMOS), and its own IO library runs them at 3.6 V, as the filter does. A
+* longer gate does not raise that rating and a shorter gate has none, so the
+* NMOS keep l=0.6u and the PMOS l=0.5u. Widths stay small to keep power-down
+* leakage low. The loads still switch in 3 ns.
 
 *------------------------------------------------------------------------------
 * enable buffers
@@ -17,12 +21,17 @@ xenap    ena   enb    vdda   vdda  sg13_hv_pmos  w=2u    l=0.5u  $ matches the N
 *------------------------------------------------------------------------------
 * run = en and rdy
 *------------------------------------------------------------------------------
-xnrunn1  nrun  en     mid0   vssa  sg13_hv_nmos  w=0.5u  l=0.6u  $ internal, small
-xnrunn2  mid0  rdy    vssa   vssa  sg13_hv_nmos  w=0.5u  l=0.6u  $ internal, small
+* En sits at the foot of the stack. Power-down then turns it off first, mid0
+* follows nrun up through the rdy device, and mid0 is left near vdda rather
+* than charged below vssa when rdy falls.
+xnrunn1  nrun  rdy    mid0   vssa  sg13_hv_nmos  w=0.5u  l=0.6u  $ internal, small
+xnrunn2  mid0  en     vssa   vssa  sg13_hv_nmos  w=0.5u  l=0.6u  $ internal, small
 xnrunp1  nrun  en     vdda   vdda  sg13_hv_pmos  w=0.5u  l=0.5u  $ internal, small
 xnrunp2  nrun  rdy    vdda   vdda  sg13_hv_pmos  w=0.5u  l=0.5u  $ internal, small
-xrunn    run   nrun   vssa   vssa  sg13_hv_nmos  w=0.5u  l=0.6u  $ fans out to four gates
-xrunp    run   nrun   vdda   vdda  sg13_hv_pmos  w=1u    l=0.5u  $ fans out to four gates
+* Run is driven hard because a code edge couples into it through the inner
+* nodes of the switch stacks. A driver of 1 um let it rise 0.1 V above vdda.
+xrunn    run   nrun   vssa   vssa  sg13_hv_nmos  w=2u    l=0.6u  $ fans out to eight gates
+xrunp    run   nrun   vdda   vdda  sg13_hv_pmos  w=4u    l=0.5u  $ fans out to eight gates
 
 *------------------------------------------------------------------------------
 * precharge gate drive
@@ -35,12 +44,13 @@ xpcbp    pcb   nrun   vdda   vdda  sg13_hv_pmos  w=2u    l=0.5u  $ matches the N
 *------------------------------------------------------------------------------
 * code decode
 *------------------------------------------------------------------------------
-xnonen1  none  code0  vssa   vssa  sg13_hv_nmos  w=0.5u  l=0.6u  $ internal, small
-xnonen2  none  code1  vssa   vssa  sg13_hv_nmos  w=0.5u  l=0.6u  $ internal, small
-xnonep1  mid1  code0  vdda   vdda  sg13_hv_pmos  w=1u    l=0.5u  $ internal, series pair
-xnonep2  none  code1  mid1   vdda  sg13_hv_pmos  w=1u    l=0.5u  $ internal, series pair
-xanyn    any   none   vssa   vssa  sg13_hv_nmos  w=0.5u  l=0.6u  $ internal, small
-xanyp    any   none   vdda   vdda  sg13_hv_pmos  w=0.5u  l=0.5u  $ internal, small
+* any = code1 or code0, as a pass gate with a pull-up. A NOR had two PMOS in
+* series whose shared node was left above vdda when both codes rose at once.
+xcode1bn code1b code1  vssa   vssa  sg13_hv_nmos  w=0.5u  l=0.6u  $ internal, small
+xcode1bp code1b code1  vdda   vdda  sg13_hv_pmos  w=1u    l=0.5u  $ internal, small
+xpassn   any   code1b code0  vssa  sg13_hv_nmos  w=0.5u  l=0.6u  $ passes code0 while code1 is low
+xpassp   any   code1  code0  vdda  sg13_hv_pmos  w=1u    l=0.5u  $ passes code0 while code1 is low
+xanyp    any   code1b vdda   vdda  sg13_hv_pmos  w=0.5u  l=0.5u  $ holds any high while code1 is high
 
 *------------------------------------------------------------------------------
 * switch drive

@@ -117,6 +117,178 @@ The ac bench first refused any code whose DC gain was off by more than
 printed no corner at all. The guard now takes the passband limit of the
 function rows, 1 dB, as the bound of a filter doing its job.
 
+1.11 Spikes in the weak bias stacks
+-----------------------------------
+
+The weak pull-up on dead (four PMOS of 0.3 by 10 um in series) and the weak
+sink on alive (eight NMOS of that size) were gated by enb and ena. At each
+enable edge their series nodes swung to between -9.8 V and +11 V for about
+1 ns (soa, fast and hot at 3.6 V), and during the 100 ns supply ramp they fell
+to -3.8 V while the supply was still near 1 V.
+
+The spikes do not depend on the time step. A maximum step of 10 ps,
+trapezoidal integration and reltol=1e-6 gave the same peaks within 4 % in a
+wake-up deck at typical. The junctions cannot clamp them, because every
+excursion reverse-biases the node's own junction, and the drain of one device
+carries only about 0.14 fF of its own. Against that, its drain charge in
+saturation moves with its gate at 3.9 fF and with its source at 5.7 fF (the
+kit's operating point at typical), so a gate edge or a step on the next node
+reaches the series node about forty times larger. With 10 fF on every series
+node the nodes stayed within the rails, and with the kit's non-quasi-static
+model (rfmode=1) on the stack devices the peaks fell to -1.2 V and +3.2 V. The
+spikes therefore come from the quasi-static charge model applied to channels
+slower than their edges (about 1 ns transit for the NMOS, 5 ns for the PMOS),
+and even the non-quasi-static model leaves the nodes beyond the rails.
+
+The stacks were replaced rather than explained, because the soa bench and an
+extracted netlist both use the kit's standard model. Each is now a single
+device of the same total length (0.3 by 40 um PMOS, 0.3 by 80 um NMOS) with
+its gate tied to its rail, so no series node is left and no enable edge
+reaches a long gate. Their DC currents moved by under 5 %. Dead now stays high
+in power-down, so the kick is switched off there instead (1.13).
+
+1.12 Simulator stopped after a short power-down pulse
+-----------------------------------------------------
+
+At typical, code 0, a 200 ns enable-low pulse stopped ngspice at the rising
+edge with "timestep too small", while pulses of 20 ns and 2 us returned. In a
+sweep outside signoff the run failed for pulses of 200 to 500 ns and returned
+for 20 to 100 ns and for 1 and 2 us. The disable edge left the PMOS stack's
+series nodes of 1.11 about 0.48 V above vdda, where their junctions conduct
+and take microseconds to discharge. A rising edge inside that time drove the
+stack's charge into junctions that were already conducting, and the step
+control failed. The PMOS stack was the cause: 10 fF on its three series nodes,
+or the non-quasi-static model on the stack devices, let the 200 ns case run,
+and 10 fF on the NMOS stack's nodes did not.
+
+With the single long devices every pulse from 20 ns to 2 us runs at typical
+and at fast and hot. Row rewake keeps the 200 ns case. It reads 0.055 us at
+typical, 0.078 us at slow and cold and 0.080 us at fast and hot (wakeup).
+
+1.13 Start-up kick above the supply
+-----------------------------------
+
+The kick device (drain pb, gate dead) reached 3.83 V gate to drain, above the
+supply for 52 ns after the wake-up edge (soa, first cut, slow and hot at
+3.6 V). The PMOS stack's charge at the edge pulled dead below vssa while pb was
+still near vdda. With the single pull-up of 1.11, dead stays high in
+power-down, and an NMOS gated by ena in series with the kick opens its path
+into nb only while enabled, so the clear of dead was removed.
+
+A kick of the old size (1 by 1 um) at full gate drive then drew 1.3 mA for
+about 20 ns at each wake-up and stretched the wake-up to 0.28 us at typical.
+At 0.5 by 4 um the wake-up is 0.06, 0.12 and 0.07 us and the start-up 0.11,
+0.19 and 0.29 us at typical, slow and cold and fast and hot (wakeup and
+startup).
+
+1.14 Floating stack nodes in the decoder
+----------------------------------------
+
+Three inner nodes of the decoder left the rails (soa at 3.6 V):
+
+- Mid0 of the run NAND fell to -0.38 V when rdy turned off after en, and held
+  3.98 V across xnrunn1 through the final 0.6 us of power-down (first cut,
+  slow and hot). En now sits at the foot of the stack, so mid0 follows nrun up through
+  the rdy device before rdy falls.
+- The shared node of the NOR's series PMOS rose 0.23 V above vdda when both
+  codes rose at once, and held 3.83 V across the lower PMOS for the 1.25 us of
+  code 3 (first cut, slow and hot). The NOR and its inverter became a pass
+  gate that passes code0 while code1 is low, with a pull-up while code1 is
+  high, which has no series node.
+- A code edge coupled through the switch stacks' inner nodes into run, 0.1 V
+  above vdda for about 2 ns (fast and hot). With run at the foot of each
+  stack the inner nodes were left 0.14 V below vssa through power-down, so the
+  order was kept and run's driver widened from 1 to 4 um (PMOS), which leaves
+  27 mV.
+
+1.15 Charge from the ready-flag clear
+-------------------------------------
+
+As xaliveclr turned off at each wake-up, its channel charge pulled alive
+28 mV below vssa for about 25 ns, until the core ran (soa, typical at 3.6 V).
+A half-width NMOS on alive, with source and drain joined and its gate on ena,
+takes the charge back as ena rises one gate later.
+
+1.16 Device voltages left open
+------------------------------
+
+The soa bench gives the figures below at every corner with the supply at
+3.6 V (schematic). Rows soa_pair and soa_pmos_length are met, and the
+shortest PMOS above 3.3 V is 0.5 um at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gate_max_v
+     - gate_held_v
+     - pair_max_v
+     - over_supply_ns
+     - nmos_l_min_um
+   * - tt
+     - 3.648
+     - 3.606
+     - 3.766
+     - 132.5
+     - 0.5
+   * - slow_cold
+     - 3.656
+     - 3.607
+     - 3.725
+     - 151.5
+     - 0.5
+   * - fast_hot
+     - 3.645
+     - 3.609
+     - 3.726
+     - 105.0
+     - 0.5
+   * - slow_hot
+     - 3.650
+     - 3.615
+     - 3.716
+     - 166.1
+     - 0.5
+   * - fast_cold
+     - 3.648
+     - 3.604
+     - 3.762
+     - 101.1
+     - 0.5
+
+The remaining excess lies in three places:
+
+- The VDTA cascode xn1cas is an NMOS of 0.5 um with its drain at vdda and its
+  body at vssa, 3.6 V apart, which fails row soa_nmos_length.
+- The bank switches close on a trough with their drains at -0.33 to -0.44 V,
+  but the gate edge pulls the drains back near ground, so gate to drain peaks
+  at 3.65 V rather than the 4.0 V that was expected. While the closed switch
+  then carries the tone, its drain stays 1 to 30 mV below vssa for 40 to
+  166 ns, and gate to drain is above the supply for that long (xsw2 of the
+  low-pass bank, 166 ns at slow and hot), which fails row soa_over. The
+  inner node of the decoder's sw4 stack also sits 6 mV below vssa for 100 to
+  120 ns after the supply ramp at fast and hot and at slow and hot.
+- The gates driven by the decoder (sw1 to sw4, pc, pcb, ena, enb, run, any,
+  code1b) and by the ready flag (alive, alivebar, rdy) overshoot their rail
+  by up to 56 mV at each edge, for 3 ns at most (14 ns on pc at start-up),
+  through the gate-drain capacitance of the driver before it responds. A
+  static gate with nanosecond edges cannot stay within the supply at every
+  point, so row soa_gate fails. Held for 1 ns the largest gate
+  voltage is 3.604 to 3.615 V (gate_held_v, printed beside for reference).
+
+The scan prints volts to 1 mV and counts a level as above the supply only when
+it exceeds the supply by more than 0.5 mV, since reltol=1e-4 leaves about
+0.4 mV of error at 3.6 V. Without that margin, pairs that sit at the supply (a
+gate at vdda over a source at vssa) read as above it for microseconds.
+
+1.17 Stale Vdsat in the swing bench
+-----------------------------------
+
+The replicas' vdss was read in the transient without being saved, so each
+Vdsat column held its last point for the whole run. Saved, Vdsat moves over
+the tone period (0.146 to 0.182 V for the PMOS input at code 0), and the
+least margin at slow and cold moved from 117.11 to 117.00 mV (swing).
+
 2 Crossings
 ===========
 

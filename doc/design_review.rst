@@ -14,7 +14,8 @@ calculation. Each finding below names a case in which the plan fails, its
 severity, the fix now in the design (or the reason for none), and the run that
 covers it. Findings R1 to R14 came from the first review, findings R15 and R16
 from a second reading of the plan, and findings B1 to B4 from building the
-design.
+design. Findings R17 to R25 came from a review of the first cut on
+transistors, and R30 and R31 from the review of the second plan.
 A run that is named but not yet built is stated as such, and its item is
 listed in ``signoff/pending``.
 
@@ -95,10 +96,13 @@ The table below lists each finding with its failing case.
        gain; inoise_total is printed beside it.
      - Noise bench, stretch row ``noise_code3``.
    * - R10
-     - Rail-to-rail gates see 3.6 V, above the 3.3 V rating of short gates.
+     - Rail-to-rail gates see 3.6 V, above the kit's 3.3 V rating.
      - minor
-     - Those gates use at least 0.6 um (NMOS) and 0.5 um (PMOS) of length.
-     - The datasheet's absolute ratings.
+     - The kit rates its thick-oxide MOS at 3.3 V maximum at 27 C for a gate
+       of at least 0.6 um (NMOS) or 0.5 um (PMOS), and a longer gate does not
+       raise it. The filter runs them at 3.6 V, as the kit's IO library does,
+       and every device above 3.3 V keeps those lengths (R31).
+     - The datasheet's rating paragraph; rows ``soa_*`` (R17).
    * - R11
      - One transient over every code would run 8 to 15 minutes.
      - minor
@@ -138,6 +142,97 @@ The table below lists each finding with its failing case.
        end of the window, and the time is the later of rdy rising and the
        output's last entry into the 2 mV band.
      - Rows ``wakeup`` and ``startup``; unit tests of the settling script.
+   * - R17
+     - The rating was read as 3.6 V for the longer gates. At fast and hot the
+       start-up kick reached 3.83 V gate to drain, and the series nodes of the
+       weak 10 um stacks in the bias reached +11 V and -9.8 V for about 1 ns
+       at each enable edge.
+     - major
+     - The soa bench holds every MOS to the rule of R10 over power-up,
+       wake-up, a code walk and power-down at 3.6 V. The weak stacks are
+       single long devices with their gates on the rails, the kick is
+       switched by ena, and the decoder's floating stack nodes are gone
+       (design notes 1.11 to 1.14).
+     - Rows ``soa_gate``, ``soa_pair``, ``soa_over``, ``soa_nmos_length``
+       and ``soa_pmos_length`` at every corner at 3.6 V; unit tests of the
+       scan. Open while the VDTA and bank devices and the gate overshoots of
+       design notes 1.16 exceed them.
+   * - R18
+     - A drawn vdta would have split every tail mirror and the core pair
+       between a drawn and a schematic cell.
+     - major
+     - The drawn cell holds the whole constant-gm core with the tails it
+       sets.
+     - LVS of the drawn cell in its kind-analog configuration; not built
+       yet.
+   * - R19
+     - With the settling band at 4 mV or 1 mV every unit test still passed.
+     - major
+     - A test of an exponential settle whose time depends on the band.
+     - Unit test ``test_settle_band_is_2_mv``.
+   * - R20
+     - With the supply current's sign reversed and a 50 uA leak, row ipd read
+       -50 uA and was met, because the bench took anything above -1 A.
+     - major
+     - The bench prints the current out of the supply. A current that reads
+       more negative than its own spread over the window and 1 pA is printed
+       as its size, so the reversed leak reads 50 uA and fails the row.
+     - Planted fault ``pd_reversed`` against row ``ipd``.
+   * - R21
+     - A 200 ns enable-low pulse at typical, code 0, stopped ngspice at the
+       rising edge with "timestep too small", while 20 ns and 2 us pulses
+       returned.
+     - major
+     - The weak bias stacks were the cause (design notes 1.12). Their
+       replacement under R17 removes it.
+     - Row ``rewake``, a second wake-up after a 200 ns pulse, at every
+       corner.
+   * - R22
+     - The swing bench read each replica's Vdsat as its last point, because
+       the vdss vectors were not saved.
+     - minor
+     - The vdss vectors are saved.
+     - Row ``stack_swing``; unit test with a Vdsat that moves over the
+       period.
+   * - R23
+     - The crossings script started every bench at once whatever the cores,
+       and passed a log with a missing row.
+     - minor
+     - Runs are held to the cores. An unreadable log, a run with no figure
+       and a row not measured fail the script. The crossings are corners of
+       a configuration that the script writes into ``build/``.
+     - ``make crossings``.
+   * - R24
+     - The comment of the start-up fault claimed that row startup fails at
+       every corner, but the fault passes it at fast and hot.
+     - minor
+     - The comment states where each row fails (design notes 1.9), and the
+       patch is made against today's bias.
+     - Planted faults ``startup_open_ramp`` and ``startup_open_enable``.
+   * - R25
+     - No row bounds THD with a 200 mV tone at the corner (2.9 to 3.1 % and
+       3.5 dB of compression at slow and cold), the output offset (+11.5 mV
+       mean and 7.6 mV sigma at typical) or the supply current at fast and
+       hot (431 uA). The figures are from the review of the first cut.
+     - minor
+     - None, because the specification bounds none of them. The datasheet
+       states them once they are measured again after the VDTA redesign.
+     - The datasheet.
+   * - R30
+     - An off segment's bottom plate follows its top plate, so a switch that
+       closes with a tone on the filter sees its drain below ground.
+     - major
+     - The soa bench walks the codes with a 400 kHz tone, each segment
+       opening on a peak and closing on a trough, and powers down on a
+       trough. The bank switches are open (design notes 1.16).
+     - Rows ``soa_pair`` and ``soa_over``.
+   * - R31
+     - A device shorter than the rated lengths has no rating at all.
+     - minor
+     - Every device above 3.3 V keeps 0.6 um (NMOS) or 0.5 um (PMOS), and
+       the soa bench prints the shortest gate among them. The VDTA cascode
+       xn1cas is open (design notes 1.16).
+     - Rows ``soa_nmos_length`` and ``soa_pmos_length``.
    * - B1
      - The whole filter's ratios came to 1.94, 1.90 and 1.83 at typical,
        because the filter nodes carry about 0.27 pF of VDTA and buffer

@@ -159,6 +159,22 @@ def test_settle_takes_the_later_event(tmp_path):
         == pytest.approx(1.5, abs=0.01)
 
 
+def test_settle_band_is_2_mv(tmp_path):
+    # 100 mV away with a 100 ns time constant: 391 ns to enter 2 mV, against
+    # 322 ns for 4 mV and 461 ns for 1 mV
+    time = np.linspace(0, 12e-6, 120001)
+    reference, start, tau = 1e-6, 1.05e-6, 100e-9
+    vout = np.where(time < start, 0.0,
+                    1.35 - 0.1 * np.exp(-np.clip(time - start, 0, None) / tau))
+    rdy = np.where(time >= reference + 50e-9, 3.3, 0.0)
+    columns = {"time": time, "vout": vout, "vin": np.full_like(time, 1.35),
+               "rdy": rdy, "pc": 3.3 - rdy, "idd": np.full_like(time, 300e-6)}
+    path = write_table(tmp_path / "band.dat", columns)
+    expected = (start - reference + tau * math.log(0.1 / 2e-3)) * 1e6
+    assert settle.measure(path, reference, 10e-6, 150e-6, 3.3) \
+        == pytest.approx(expected, abs=2e-3)
+
+
 @pytest.mark.parametrize("change", [
     {"final": 1.30},
     {"current": 20e-6},
@@ -273,6 +289,20 @@ def test_swing_finds_triode_device_in_both_orders(tmp_path):
     value, name = swing.measure(path, 2e6)
     assert name == "tail"
     assert value == pytest.approx(-0.05, abs=2e-3)
+
+
+@pytest.mark.parametrize("sign, expected", [(1, 0.15), (-1, 0.05)])
+def test_swing_follows_a_moving_vdsat(tmp_path, sign, expected):
+    # Vdsat swings with the tone, so the least margin is where both move
+    # together; a Vdsat held at its last point (0.12 V) gives 0.13 V instead
+    time = np.linspace(0, 2e-6, 2001)
+    wave = np.sin(2 * math.pi * 2e6 * time)
+    columns = {"time": time, "vds_tail": 0.30 + 0.05 * wave,
+               "vdsat_tail": 0.12 + sign * 0.08 * wave}
+    path = write_table(tmp_path / "moving.dat", columns)
+    value, name = swing.measure(path, 2e6)
+    assert name == "tail"
+    assert value == pytest.approx(expected, abs=2e-3)
 
 
 def test_swing_needs_device_columns(tmp_path):

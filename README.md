@@ -134,9 +134,15 @@ The response and a wake-up at typical are shown below (made by
 
 ![Wake-up at code 0](doc/wakeup.png)
 
-Rail-to-rail gates (decoder, switches, precharge gates, clamps) see up to
-3.6 V, above the kit's 3.3 V rating for short thick-oxide gates. They are drawn
-at 0.6 um (NMOS) and 0.5 um (PMOS) or longer.
+Rail-to-rail gates and drains (decoder, switches, precharge gates, clamps,
+ready flag) see up to 3.6 V. The kit rates its thick-oxide MOS at 3.3 V
+maximum at 27 C, for a gate of at least 0.6 um (NMOS) or 0.5 um (PMOS), and a
+longer gate does not raise that rating. The filter runs them at 3.6 V, as the
+kit's own IO library does. A device shorter than those lengths has no rating,
+so every device that sees more than 3.3 V keeps them. Over power-up, wake-up,
+a code walk and power-down at 3.6 V (bench soa), gate to source and gate to
+body must stay within the supply, and any other pair of terminals within the
+supply plus 0.45 V and above the supply for at most 20 ns.
 
 ## 4 Use
 
