@@ -15,7 +15,10 @@ Vena    ena     0       DC {vdd}
 Venb    enb     0       DC 0
 Vinp    inp_drv 0       DC {vcm}
 Rinp    inp_drv inp     500
-Xbias   vdda 0 ena enb pb nb rdy bias
+Vnode   node    0       DC {vcm}
+Xbias   vdda 0 ena enb pb nb vcn rdy bias
+* the VDTA holds the constant-gm core and loads nb as in the filter
+Xvdta   vdda 0 node node node node node node pb nb vcn vdta
 Xbuffer vdda 0 inp inn out nb enb buffer
 Lloop   out     inn     1G
 Cinject inject  inn     1

@@ -13,12 +13,12 @@
 * control and bias
 *------------------------------------------------------------------------------
 xdecoder vdda vssa code0 code1 en rdy sw1 sw2 sw4 pc pcb ena enb decoder
-xbias    vdda vssa ena enb pb nb rdy bias
+xbias    vdda vssa ena enb pb nb vcn rdy bias
 
 *------------------------------------------------------------------------------
 * biquad core
 *------------------------------------------------------------------------------
-xvdta    vdda vssa in lp bp lp lp bp pb nb vdta
+xvdta    vdda vssa in lp bp lp lp bp pb nb vcn vdta
 xbank2   bp in vdda vssa pc pcb sw1 sw2 sw4 bank
 xbank1   lp in vdda vssa pc pcb sw1 sw2 sw4 bank
 
@@ -38,6 +38,7 @@ cwire_lp   lp   vssa 30f
 cwire_out  out  vssa 20f
 cwire_pb   pb   vssa 15f
 cwire_nb   nb   vssa 25f
+cwire_vcn  vcn  vssa 10f
 cwire_sw1  sw1  vssa 15f
 cwire_sw2  sw2  vssa 15f
 cwire_sw4  sw4  vssa 15f

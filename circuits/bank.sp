@@ -6,45 +6,47 @@
 *------------------------------------------------------------------------------
 * capacitors
 *------------------------------------------------------------------------------
-* Each segment is drawn as k units plus Cp_k, the load it leaves on top when its
+* Segment 1 is drawn as one unit plus Cp1, the load it leaves on top when its
 * switch is off (plate estimate and switch drain in series with the segment).
-* The fixed unit gives up those loads, the precharge gate's 3.5 fF and 175 fF
-* for the rest of the node (VDTA gates and drains, buffer input, wiring), the
-* mean of bp and lp taken from the whole filter's corner ratios at typical.
-* Every code then sees 1, 2, 4 or 8 units at typical.
+* The fixed unit and segments 2 and 4 are trimmed on the whole filter at
+* typical so that every adjacent corner ratio is 2.00. The trim takes up the
+* node's parasitics (about 0.45 pF of VDTA, buffer input and wiring), the
+* off-state loads, and the loss of the VDTA's source nodes and the buffer's
+* pole, which grows with the corner.
 
 * fixed unit
-xfixed   top  vssa  cap_cmim  w=22.71u   l=22.71u    $ 1 pF less 223 fF of node loads
+xfixed   top  vssa  cap_cmim  w=18.601u  l=18.601u   $ 0.52 pF, trimmed
 
 * segment 1
 xseg1    top  bot1  cap_cmim  w=25.87u   l=25.875u   $ 1 pF plus Cp1 of 8.1 fF
 
 * segment 2
-xseg2a   top  bot2  cap_cmim  w=25.85u   l=25.85u    $ half of 2 pF plus Cp2 of 13.2 fF
-xseg2b   top  bot2  cap_cmim  w=25.85u   l=25.85u    $ half of 2 pF plus Cp2 of 13.2 fF
+xseg2a   top  bot2  cap_cmim  w=26.693u  l=26.693u   $ 1.07 pF, trimmed
+xseg2b   top  bot2  cap_cmim  w=26.693u  l=26.693u   $ 1.07 pF, trimmed
 
 * segment 4
-xseg4a   top  bot4  cap_cmim  w=25.84u   l=25.845u   $ quarter of 4 pF plus Cp4 of 23.4 fF
-xseg4b   top  bot4  cap_cmim  w=25.84u   l=25.845u   $ quarter of 4 pF plus Cp4 of 23.4 fF
-xseg4c   top  bot4  cap_cmim  w=25.84u   l=25.845u   $ quarter of 4 pF plus Cp4 of 23.4 fF
-xseg4d   top  bot4  cap_cmim  w=25.84u   l=25.845u   $ quarter of 4 pF plus Cp4 of 23.4 fF
+xseg4a   top  bot4  cap_cmim  w=26.735u  l=26.735u   $ 1.08 pF, trimmed
+xseg4b   top  bot4  cap_cmim  w=26.735u  l=26.735u   $ 1.08 pF, trimmed
+xseg4c   top  bot4  cap_cmim  w=26.735u  l=26.735u   $ 1.08 pF, trimmed
+xseg4d   top  bot4  cap_cmim  w=26.735u  l=26.735u   $ 1.08 pF, trimmed
 
 * bottom-plate loads
 * These are estimated plate loads, not devices. They take 7 aF/um2 from the
 * Metal5 plate to substrate over each plate with its 0.6 um enclosure, and
 * leave the schematic once the bank is extracted.
 cplate1  bot1  vssa  5.1f                                $ estimated plate load, one plate
-cplate2  bot2  vssa  10.2f                               $ estimated plate load, two plates
-cplate4  bot4  vssa  20.5f                               $ estimated plate load, four plates
+cplate2  bot2  vssa  10.9f                               $ estimated plate load, two plates
+cplate4  bot4  vssa  21.8f                               $ estimated plate load, four plates
 
 *------------------------------------------------------------------------------
 * segment switches
 *------------------------------------------------------------------------------
-* Every segment serves a corner where Ron C w0 = 0.02 at 400 ohm. The drain sits
-* on the shared finger to keep the off-state junction near 3 fF.
-xsw1     bot1  sw1  vssa  vssa  sg13_hv_nmos  w=6u  l=0.6u  ng=2  $ 290 ohm at slow-cold, 390 at fast-hot
-xsw2     bot2  sw2  vssa  vssa  sg13_hv_nmos  w=6u  l=0.6u  ng=2  $ 290 ohm at slow-cold, 390 at fast-hot
-xsw4     bot4  sw4  vssa  vssa  sg13_hv_nmos  w=6u  l=0.6u  ng=2  $ 290 ohm at slow-cold, 390 at fast-hot
+* Each switch keeps Ron C w0 at 0.02 or less at the highest corner that its
+* segment serves, which needs 400 ohm at slow and hot, where Ron is highest.
+* The drain sits on the shared finger to keep the off-state junction small.
+xsw1     bot1  sw1  vssa  vssa  sg13_hv_nmos  w=10u l=0.6u  ng=2  $ 330 ohm at slow-hot, 130 at fast-cold
+xsw2     bot2  sw2  vssa  vssa  sg13_hv_nmos  w=10u l=0.6u  ng=2  $ 330 ohm at slow-hot, 130 at fast-cold
+xsw4     bot4  sw4  vssa  vssa  sg13_hv_nmos  w=10u l=0.6u  ng=2  $ 330 ohm at slow-hot, 130 at fast-cold
 
 *------------------------------------------------------------------------------
 * precharge gate

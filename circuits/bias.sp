@@ -2,7 +2,7 @@
 * bias.sp            bias start-up, ready flag and power-down clamps
 *------------------------------------------------------------------------------
 
-.subckt bias vdda vssa ena enb pb nb rdy
+.subckt bias vdda vssa ena enb pb nb vcn rdy
 
 * Every device sees up to the full supply, so the NMOS keep l=0.6u or longer
 * and the PMOS l=0.5u or longer, the shortest gates that the kit rates.
@@ -52,10 +52,22 @@ xinv2p     rdy      alivebar vdda   vdda  sg13_hv_pmos w=2u   l=0.5u ng=1
 xinv2n     rdy      alivebar vssa   vssa  sg13_hv_nmos w=1u   l=0.6u ng=1
 
 *------------------------------------------------------------------------------
+* Core cascode line
+*------------------------------------------------------------------------------
+
+* The diode is cut from vssa in power-down, so that the clamp can hold vcn at
+* vdda and keep the core cascodes on. The core nodes under them are then
+* defined, and the power-down operating point converges.
+xcasnsrc   vcn      pb       vdda   vdda  sg13_hv_pmos w=20u  l=2u   ng=1 ; half a pb unit
+xcasn      vcn      vcn      casns  vssa  sg13_hv_nmos w=1.2u l=3u   ng=1 ; vcn near 1.0 V, 70 mV or more of margin on every core NMOS
+xcasnsw    casns    ena      vssa   vssa  sg13_hv_nmos w=2u   l=0.6u ng=1
+
+*------------------------------------------------------------------------------
 * Power-down clamps
 *------------------------------------------------------------------------------
 
 xclampp    pb       ena      vdda   vdda  sg13_hv_pmos w=2u   l=0.5u ng=1
 xclampn    nb       enb      vssa   vssa  sg13_hv_nmos w=2u   l=0.6u ng=1
+xclampcn   vcn      ena      vdda   vdda  sg13_hv_pmos w=1u   l=0.5u ng=1
 
 .ends bias

@@ -7,7 +7,7 @@
 *------------------------------------------------------------------------------
 * tail
 *------------------------------------------------------------------------------
-Xtail      tail    nb      vssa    vssa    sg13_hv_nmos  w=380u  l=1u    ng=38  $ 38 units, 190 uA; 0.19 V over vdss at slow-cold, 1.15 V in
+Xtail      tail    nb      vssa    vssa    sg13_hv_nmos  w=500u  l=1u    ng=50  $ 190 uA from the 20u/2u nb unit; 1 um for area, the ratio is not matched
 
 *------------------------------------------------------------------------------
 * input pair

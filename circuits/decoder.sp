@@ -30,8 +30,8 @@ xnrunp1  nrun  en     vdda   vdda  sg13_hv_pmos  w=0.5u  l=0.5u  $ internal, sma
 xnrunp2  nrun  rdy    vdda   vdda  sg13_hv_pmos  w=0.5u  l=0.5u  $ internal, small
 * Run is driven hard because a code edge couples into it through the inner
 * nodes of the switch stacks. A driver of 1 um let it rise 0.1 V above vdda.
-xrunn    run   nrun   vssa   vssa  sg13_hv_nmos  w=2u    l=0.6u  $ fans out to eight gates
-xrunp    run   nrun   vdda   vdda  sg13_hv_pmos  w=4u    l=0.5u  $ fans out to eight gates
+xrunn    run   nrun   vssa   vssa  sg13_hv_nmos  w=1.5u  l=0.6u  $ fans out to eight gates
+xrunp    run   nrun   vdda   vdda  sg13_hv_pmos  w=3u    l=0.5u  $ fans out to eight gates
 
 *------------------------------------------------------------------------------
 * precharge gate drive

@@ -1,53 +1,65 @@
 *------------------------------------------------------------------------------
-* vdta.sp            floating current sources and their constant-gm core
+* vdta.sp            degenerated floating current sources and constant-gm core
 *------------------------------------------------------------------------------
+* Mirror units are 40u/2u (PMOS, on pb) and 20u/2u (NMOS, on nb), 5.5 uA each
+* at typical. The 2 um length gives the core and its references, whose
+* mismatch moves every gm at once, the area that holds the corner's spread
+* near 0.7 % at fast and cold.
 
-.subckt vdta vdda vssa p n z zr xp xn pb nb
+.subckt vdta vdda vssa p n z zr xp xn pb nb vcn
 
 *------------------------------------------------------------------------------
 * FCS1, gm1 from p and n into z
 *------------------------------------------------------------------------------
 
-* tails
-xp1tail   sp1   pb    vdda  vdda  sg13_hv_pmos w=120u  l=1u    ng=6 ; 6 units, 30 uA
-xn1tail   sn1   nb    vssa  vssa  sg13_hv_nmos w=60u   l=1u    ng=6 ; 6 units, 30 uA
+* PMOS pair, sources split by r1p, each device in a well on its own source
+xp1taili  sp1i  pb    vdda  vdda  sg13_hv_pmos w=160u l=2u   ng=4  ; 4 units, 22 uA
+xp1tailo  sp1o  pb    vdda  vdda  sg13_hv_pmos w=160u l=2u   ng=4  ; 4 units, 22 uA
+xr1p      sp1i  sp1o  vssa        rppd         w=1u   l=27u  b=0   ; 7.0 kohm, degeneration factor 2.15
+xp1in     dp1   p     sp1i  sp1i  sg13_hv_pmos w=80u  l=0.5u ng=16 ; gm 0.33 mS at 22 uA, short for a low gate load
+xp1out    z     n     sp1o  sp1o  sg13_hv_pmos w=80u  l=0.5u ng=16 ; matches xp1in
 
-* input branch
-xp1in     dp1   p     sp1   sp1   sg13_hv_pmos w=7u    l=0.5u  ng=4 ; sets gm1, short for a low gate load
-xn1in     dn1   p     sn1   vssa  sg13_hv_nmos w=3.5u  l=0.5u  ng=2 ; sets gm1, short for a low gate load
+* NMOS pair, sources split by r1n
+xn1taili  sn1i  nb    vssa  vssa  sg13_hv_nmos w=80u  l=2u   ng=4  ; 4 units, 22 uA
+xn1tailo  sn1o  nb    vssa  vssa  sg13_hv_nmos w=80u  l=2u   ng=4  ; 4 units, 22 uA
+xr1n      sn1i  sn1o  vssa        rppd         w=1u   l=27u  b=0   ; 7.0 kohm, degeneration factor 2.3
+xn1in     dn1   p     sn1i  vssa  sg13_hv_nmos w=60u  l=1u   ng=4  ; 1 um tracks the core over temperature within 2 %
+xn1out    z     n     sn1o  vssa  sg13_hv_nmos w=60u  l=1u   ng=4  ; matches xn1in
 
-* The dumped drains go to the rails through cascodes gated by the opposite
-* source node. This holds dp1 and dn1 near z, so both branches see the same
-* Vds and the pair has no offset from channel-length modulation.
-xp1cas    vssa  sn1   dp1   dp1   sg13_hv_pmos w=20u   l=0.5u  ng=4 ; low Vsg, keeps dp1 near z
-xn1cas    vdda  sp1   dn1   vssa  sg13_hv_nmos w=10u   l=0.5u  ng=2 ; low Vgs, keeps dn1 near z
-
-* output branch
-xp1out    z     n     sp1   sp1   sg13_hv_pmos w=7u    l=0.5u  ng=4 ; matches xp1in
-xn1out    z     n     sn1   vssa  sg13_hv_nmos w=3.5u  l=0.5u  ng=2 ; matches xn1in
+* The dumped drains return to the rails through cascodes gated by the
+* opposite source node, so both branches see the same Vds.
+xp1cas    vssa  sn1i  dp1   dp1   sg13_hv_pmos w=20u  l=0.5u ng=4  ; low Vsg, holds dp1 near z
+xn1cas    vdda  sp1i  dn1   vssa  sg13_hv_nmos w=10u  l=0.6u ng=2  ; drain to body reaches 3.6 V
 
 *------------------------------------------------------------------------------
 * FCS2, floating conductance gm2 between xn and xp
 *------------------------------------------------------------------------------
 
-* tails
-xp2tail   sp2   pb    vdda  vdda  sg13_hv_pmos w=60u   l=1u    ng=3 ; 3 units, half of FCS1
-xn2tail   sn2   nb    vssa  vssa  sg13_hv_nmos w=30u   l=1u    ng=3 ; 3 units, half of FCS1
+* PMOS pair, half of FCS1 with twice its degeneration
+xp2tailn  sp2n  pb    vdda  vdda  sg13_hv_pmos w=80u  l=2u   ng=2  ; 2 units, 11 uA
+xp2tailp  sp2p  pb    vdda  vdda  sg13_hv_pmos w=80u  l=2u   ng=2  ; 2 units, 11 uA
+xr2p      sp2n  sp2p  vssa        rppd         w=1u   l=54u  b=0   ; 13.9 kohm
+xp2neg    xn    z     sp2n  sp2n  sg13_hv_pmos w=40u  l=0.5u ng=8  ; half of xp1in
+xp2pos    xp    zr    sp2p  sp2p  sg13_hv_pmos w=40u  l=0.5u ng=8  ; half of xp1in
 
-* branches, each returning its drains to its own gate node
-xp2neg    xn    z     sp2   sp2   sg13_hv_pmos w=3.5u  l=0.5u  ng=2 ; half of xp1in
-xn2neg    xn    z     sn2   vssa  sg13_hv_nmos w=1.75u l=0.5u  ng=1 ; half of xn1in
-xp2pos    xp    zr    sp2   sp2   sg13_hv_pmos w=3.5u  l=0.5u  ng=2 ; half of xp1in
-xn2pos    xp    zr    sn2   vssa  sg13_hv_nmos w=1.75u l=0.5u  ng=1 ; half of xn1in
+* NMOS pair
+xn2tailn  sn2n  nb    vssa  vssa  sg13_hv_nmos w=40u  l=2u   ng=2  ; 2 units, 11 uA
+xn2tailp  sn2p  nb    vssa  vssa  sg13_hv_nmos w=40u  l=2u   ng=2  ; 2 units, 11 uA
+xr2n      sn2n  sn2p  vssa        rppd         w=1u   l=54u  b=0   ; 13.9 kohm
+xn2neg    xn    z     sn2n  vssa  sg13_hv_nmos w=30u  l=1u   ng=2  ; half of xn1in
+xn2pos    xp    zr    sn2p  vssa  sg13_hv_nmos w=30u  l=1u   ng=2  ; half of xn1in
 
 *------------------------------------------------------------------------------
 * constant-gm core, drives pb and nb
 *------------------------------------------------------------------------------
-
-xnref      nb       nb       vssa   vssa  sg13_hv_nmos w=40u  l=1u   ng=4 ; four units, defines nb at a quarter of the impedance
-xnres      pb       nb       degen  vssa  sg13_hv_nmos w=40u  l=1u   ng=4 ; K = 4 units
-xres       degen    vssa     vssa         rppd         w=2u   l=105.5u b=0  ; 13.7 kohm, trimmed for the corner at 0.94 of nominal
-xpref      pb       pb       vdda   vdda  sg13_hv_pmos w=20u  l=1u   ng=1 ; unit source, defines pb
-xpmir      nb       pb       vdda   vdda  sg13_hv_pmos w=80u  l=1u   ng=4 ; four units into xnref
+* K = 8 is set by the NMOS areas with a 1:1 PMOS mirror. The NMOS cascodes fix
+* both core NMOS drains, which removes the supply term from the unit current.
+xnref     nr    nb    vssa  vssa  sg13_hv_nmos w=40u  l=2u   ng=2  ; 2 units, nb reference
+xncasr    nb    vcn   nr    vssa  sg13_hv_nmos w=40u  l=0.6u ng=2  ; nb diode through the cascode
+xnres     nl    nb    degen vssa  sg13_hv_nmos w=320u l=2u   ng=16 ; K = 8
+xncasl    pb    vcn   nl    vssa  sg13_hv_nmos w=80u  l=0.6u ng=2  ; wide, leaves xnres its headroom
+xres      degen vssa  vssa        rppd         w=2u   l=62u  b=0   ; 8.05 kohm, sets the unit current
+xpref     pb    pb    vdda  vdda  sg13_hv_pmos w=80u  l=2u   ng=2  ; 2 units, pb reference
+xpmir     nb    pb    vdda  vdda  sg13_hv_pmos w=80u  l=2u   ng=2  ; 2 units into the nb branch
 
 .ends vdta
