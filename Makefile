@@ -2,44 +2,56 @@
 # Makefile           filter benches, unit tests and sign-off
 #------------------------------------------------------------------------------
 CONFIG  := signoff/aaf.toml
+CONFIGS := signoff/aaf.toml signoff/vdta.toml
 PYTHON  ?= python3
 BENCH   ?= ac
 CORNER  ?= tt
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all typical bench unit signoff pending test plots crossings clean
+.PHONY: all typical bench unit signoff pending test plots crossings layout plot-layout clean
 
 all: test
 
 # corner of each code at typical
-typical:
-	signoff sim $(CONFIG) ac --corner tt
+typical: layout
+	signoff sim $(CONFIG) ac --corner tt --samples 0
 
 # one bench at one corner while designing
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 # the README's test command; the open items print whatever the verdict
-test: unit
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+test: unit layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # benches at the corner crossings, outside CI
-crossings:
+crossings: layout
 	bash scripts/crossings.sh
 
 # datasheet curves from typical runs
 plots:
 	$(PYTHON) doc/plots.py
+
+# drawn VDTA core and its picture
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	rm -f build/gds/vdta.gds
+	$(KLAYOUT) -r layout/vdta.py
+
+plot-layout: layout
+	$(KLAYOUT) -r layout/plot.py
 
 clean:
 	rm -rf build .pytest_cache tests/__pycache__ benches/post/__pycache__

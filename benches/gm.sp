@@ -19,6 +19,12 @@ Vlp     lp      0       DC {vcm} AC 0
 Xbias   vdda 0 ena enb pb nb vcn rdy bias
 Xvdta   vdda 0 in lp bp lp lp bp pb nb vcn vdta
 
+* one finger of the nb reference, copied at its own drain voltage, reads the
+* unit current without probing a device that extraction renames
+Erep    repd    0       xvdta.nr 0      1
+Vrep    repd    rep     DC 0
+Xrep    rep     nb      0       0       sg13_hv_nmos w=20u l=2u ng=1
+
 * one bank unit, for the corner that these gm give at code 0
 Vunit   unit    0       DC 0 AC 0
 Xunit   unit    0       cap_cmim w=25.77u l=25.77u
@@ -26,7 +32,7 @@ Xunit   unit    0       cap_cmim w=25.77u l=25.77u
 .control
 set num_threads=1
 op
-let unit = @n.xvdta.xnref.nsg13_hv_nmos[ids] / 2
+let unit = i(vrep)
 let running = (v(rdy) gt vdd / 2) and (unit gt 1e-6)
 let unit_ua = unit * 1e6
 set unit_value = "$&unit_ua"

@@ -45,4 +45,20 @@ cwire_sw4  sw4  vssa 15f
 cwire_pc   pc   vssa 15f
 cwire_pcb  pcb  vssa 15f
 
+*------------------------------------------------------------------------------
+* estimated well junctions of the drawn VDTA
+*------------------------------------------------------------------------------
+* Each FCS PMOS sits in a well on its own source, and the kit's extraction
+* gives no well capacitance. The kit's well diode is therefore placed here on
+* those source nets, one per well island of the layout (7.7 um tall). The
+* nets are reached by their names inside xvdta, which ngspice joins when it
+* flattens the hierarchy.
+xwell_sp1ia  xvdta.sp1i  vssa  ddnwpsub  w=7.7u  l=14.7u
+xwell_sp1ib  xvdta.sp1i  vssa  ddnwpsub  w=7.7u  l=14.7u
+xwell_sp1o   xvdta.sp1o  vssa  ddnwpsub  w=7.7u  l=22.4u
+xwell_sp2na  xvdta.sp2n  vssa  ddnwpsub  w=7.7u  l=11.2u
+xwell_sp2nb  xvdta.sp2n  vssa  ddnwpsub  w=7.7u  l=11.2u
+xwell_sp2p   xvdta.sp2p  vssa  ddnwpsub  w=7.7u  l=15.4u
+xwell_dp1    xvdta.dp1   vssa  ddnwpsub  w=7.7u  l=11.2u
+
 .ends aaf

@@ -9,26 +9,29 @@
 * Segment 1 is drawn as one unit plus Cp1, the load it leaves on top when its
 * switch is off (plate estimate and switch drain in series with the segment).
 * The fixed unit and segments 2 and 4 are trimmed on the whole filter at
-* typical so that every adjacent corner ratio is 2.00. The trim takes up the
-* node's parasitics (about 0.45 pF of VDTA, buffer input and wiring), the
-* off-state loads, and the loss of the VDTA's source nodes and the buffer's
-* pole, which grows with the corner.
+* typical, with the VDTA extracted, so that the two lower ratios are 2.00 and
+* ratio_3_2 is 1.99. The trim takes up the node's parasitics (about 0.65 pF
+* of VDTA, well junctions, buffer input and wiring), the off-state loads, and
+* the loss of the VDTA's source nodes and the buffer's pole, which grows with
+* the corner. Ratio_3_2 sits below 2 because the parasitics do not follow
+* cap_cmim's corner, which moves it from 1.94 at fast and cold to 2.05 at slow
+* and hot.
 
 * fixed unit
-xfixed   top  vssa  cap_cmim  w=18.601u  l=18.601u   $ 0.52 pF, trimmed
+xfixed   top  vssa  cap_cmim  w=15.18u   l=15.18u    $ 0.35 pF, trimmed
 
 * segment 1
 xseg1    top  bot1  cap_cmim  w=25.87u   l=25.875u   $ 1 pF plus Cp1 of 8.1 fF
 
 * segment 2
-xseg2a   top  bot2  cap_cmim  w=26.693u  l=26.693u   $ 1.07 pF, trimmed
-xseg2b   top  bot2  cap_cmim  w=26.693u  l=26.693u   $ 1.07 pF, trimmed
+xseg2a   top  bot2  cap_cmim  w=26.621u  l=26.621u   $ 1.07 pF, trimmed
+xseg2b   top  bot2  cap_cmim  w=26.621u  l=26.621u   $ 1.07 pF, trimmed
 
 * segment 4
-xseg4a   top  bot4  cap_cmim  w=26.735u  l=26.735u   $ 1.08 pF, trimmed
-xseg4b   top  bot4  cap_cmim  w=26.735u  l=26.735u   $ 1.08 pF, trimmed
-xseg4c   top  bot4  cap_cmim  w=26.735u  l=26.735u   $ 1.08 pF, trimmed
-xseg4d   top  bot4  cap_cmim  w=26.735u  l=26.735u   $ 1.08 pF, trimmed
+xseg4a   top  bot4  cap_cmim  w=26.6u    l=26.6u     $ 1.07 pF, trimmed
+xseg4b   top  bot4  cap_cmim  w=26.6u    l=26.6u     $ 1.07 pF, trimmed
+xseg4c   top  bot4  cap_cmim  w=26.6u    l=26.6u     $ 1.07 pF, trimmed
+xseg4d   top  bot4  cap_cmim  w=26.6u    l=26.6u     $ 1.07 pF, trimmed
 
 * bottom-plate loads
 * These are estimated plate loads, not devices. They take 7 aF/um2 from the

@@ -58,7 +58,7 @@ xnref     nr    nb    vssa  vssa  sg13_hv_nmos w=40u  l=2u   ng=2  ; 2 units, nb
 xncasr    nb    vcn   nr    vssa  sg13_hv_nmos w=40u  l=0.6u ng=2  ; nb diode through the cascode
 xnres     nl    nb    degen vssa  sg13_hv_nmos w=320u l=2u   ng=16 ; K = 8
 xncasl    pb    vcn   nl    vssa  sg13_hv_nmos w=80u  l=0.6u ng=2  ; wide, leaves xnres its headroom
-xres      degen vssa  vssa        rppd         w=2u   l=62u  b=0   ; 8.05 kohm, sets the unit current
+xres      degen vssa  vssa        rppd         w=2u   l=65u  b=0   ; 8.45 kohm, sets the unit current and centres the corner
 xpref     pb    pb    vdda  vdda  sg13_hv_pmos w=80u  l=2u   ng=2  ; 2 units, pb reference
 xpmir     nb    pb    vdda  vdda  sg13_hv_pmos w=80u  l=2u   ng=2  ; 2 units into the nb branch
 

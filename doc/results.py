@@ -4,8 +4,8 @@
 #------------------------------------------------------------------------------
 """Rewrites the results table of README.md from the last signoff run.
 
-Reads build/signoff/aaf/spec/values.csv, written by `signoff run
-signoff/aaf.toml`, and replaces the lines between the two marker comments of
+Reads the values.csv that `signoff run` writes for signoff/aaf.toml and
+signoff/vdta.toml, and replaces the lines between the two marker comments of
 README.md. The commit given on the command line is named in the table's
 caption as the one that was run.
 """
@@ -15,18 +15,23 @@ import os
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-VALUES = os.path.join(ROOT, "build", "signoff", "aaf", "spec", "values.csv")
+VALUES = [os.path.join(ROOT, "build", "signoff", name, "spec", "values.csv")
+          for name in ("aaf", "vdta")]
 README = os.path.join(ROOT, "README.md")
 BEGIN = "<!-- results: written by doc/results.py -->"
 END = "<!-- end of results -->"
-CORNERS = ("tt", "slow_cold", "fast_hot")
-LIMITS = os.path.join(ROOT, "signoff", "aaf.limits.toml")
+CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold")
+VDTA_CORNERS = {"tt": "tt", "slow_cold": "ss_cold", "fast_hot": "ff_hot"}
+LIMITS = [os.path.join(ROOT, "signoff", name)
+          for name in ("aaf.limits.toml", "aaf.toml", "vdta.toml")]
 
 
 def limits():
     import tomllib
-    with open(LIMITS, "rb") as handle:
-        rows = tomllib.load(handle)["spec"]
+    rows = []
+    for path in LIMITS:
+        with open(path, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
     table = {}
     for row in rows:
         bound = []
@@ -39,19 +44,20 @@ def limits():
     return table
 
 
-def read_values(path):
-    if not os.path.isfile(path):
-        raise SystemExit(f"results: {path} is missing; run signoff first")
+def read_values(paths):
     values = {}
-    with open(path) as handle:
-        for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
-            try:
-                number = float(record["value"])
-            except ValueError:
-                continue
-            values.setdefault(record["row"], {}).setdefault(corner, []).append(
-                (number, record["netlist"]))
+    for path in paths:
+        if not os.path.isfile(path):
+            raise SystemExit(f"results: {path} is missing; run signoff first")
+        with open(path) as handle:
+            for record in csv.DictReader(handle):
+                corner = record["where"].split()[0]
+                try:
+                    number = float(record["value"])
+                except ValueError:
+                    continue
+                values.setdefault(record["row"], {}).setdefault(corner, []).append(
+                    (number, record["netlist"]))
     return values
 
 
@@ -65,23 +71,31 @@ def cell(samples):
 
 
 def main():
-    if len(sys.argv) not in (2, 3):
-        raise SystemExit("usage: results.py COMMIT [VALUES_CSV]")
+    if len(sys.argv) < 2:
+        raise SystemExit("usage: results.py COMMIT [VALUES_CSV ...]")
     bounds = limits()
-    values = read_values(sys.argv[2] if len(sys.argv) == 3 else VALUES)
+    values = read_values(sys.argv[2:] or VALUES)
     lines = [BEGIN,
-             f"Figures from `signoff run signoff/aaf.toml` on commit "
-             f"{sys.argv[1]}, every one on the schematic. A range is the "
-             f"spread over 30 mismatch samples.",
+             f"Figures from `signoff run` of signoff/aaf.toml and "
+             f"signoff/vdta.toml on commit {sys.argv[1]}. A range is the "
+             f"spread over 30 mismatch samples. The netlist column says "
+             f"whether the VDTA was simulated extracted or as its schematic; "
+             f"every other block is its schematic. Row gm_ratio is the drawn "
+             f"VDTA alone, at its own corners (ss_cold and ff_hot under "
+             f"slow_cold and fast_hot).",
              "",
-             "| Row | Limit | Unit | tt | slow_cold | fast_hot |",
-             "|---|---|---|---|---|---|"]
+             "| Row | Limit | Unit | Netlist | " + " | ".join(CORNERS) + " |",
+             "|---|---|---|---|" + "---|" * len(CORNERS)]
     for name, (bound, unit, stretch) in bounds.items():
         if name not in values:
             continue
         label = f"{name} (stretch)" if stretch else name
-        cells = [cell(values[name].get(corner, [])) for corner in CORNERS]
-        lines.append(f"| {label} | {bound} | {unit} | " + " | ".join(cells) + " |")
+        found = values[name]
+        cells = [cell(found.get(corner, found.get(VDTA_CORNERS.get(corner), [])))
+                 for corner in CORNERS]
+        kinds = sorted({kind for samples in found.values() for _, kind in samples})
+        lines.append(f"| {label} | {bound} | {unit} | {', '.join(kinds)} | "
+                     + " | ".join(cells) + " |")
     lines.append(END)
     with open(README) as handle:
         text = handle.read()
