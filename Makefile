@@ -20,7 +20,8 @@ typical: layout
 bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-unit:
+# the layout test reads the drawn VDTA
+unit: layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
@@ -31,7 +32,7 @@ pending:
 	@cat signoff/pending
 
 # the README's test command; the open items print whatever the verdict
-test: unit layout
+test: layout unit
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -212,9 +212,10 @@ takes the charge back as ena rises one gate later.
 1.16 Device voltages left open
 ------------------------------
 
-The soa bench gives the figures below at every corner with the supply at
-3.6 V (schematic). Rows soa_pair and soa_pmos_length are met, and the
-shortest PMOS above 3.3 V is 0.5 um at every corner.
+The soa bench gave the figures below at every corner with the supply at
+3.6 V (schematic, commit d98334d, before the VDTA redesign). Rows soa_pair and
+soa_pmos_length were met, and the shortest PMOS above 3.3 V was 0.5 um at
+every corner. Note 1.27 gives the figures after the redesign.
 
 .. list-table::
    :header-rows: 1
@@ -258,8 +259,9 @@ shortest PMOS above 3.3 V is 0.5 um at every corner.
 
 The remaining excess lies in three places:
 
-- The VDTA cascode xn1cas is an NMOS of 0.5 um with its drain at vdda and its
-  body at vssa, 3.6 V apart, which fails row soa_nmos_length.
+- The VDTA cascode xn1cas was an NMOS of 0.5 um with its drain at vdda and
+  its body at vssa, 3.6 V apart, which failed row soa_nmos_length. It is
+  0.6 um in the redesigned VDTA.
 - The bank switches close on a trough with their drains at -0.33 to -0.44 V,
   but the gate edge pulls the drains back near ground, so gate to drain peaks
   at 3.65 V rather than the 4.0 V that was expected. While the closed switch
@@ -289,67 +291,327 @@ Vdsat column held its last point for the whole run. Saved, Vdsat moves over
 the tone period (0.146 to 0.182 V for the PMOS input at code 0), and the
 least margin at slow and cold moved from 117.11 to 117.00 mV (swing).
 
+1.18 Corner frequency out of its window at slow and hot and fast and cold
+---------------------------------------------------------------------------
+
+The first cut put the corner at code 0 at 0.68 of nominal at slow and hot
+and 1.32 at fast and cold (section 2). A block bench of the VDTA alone
+(``gm``, which holds the filter nodes and gives the corner that gm1, gm2 and
+one bank unit imply at code 0) traced it to three causes, each taken out in
+turn in runs outside the project before commit 6abb17d:
+
+- The FCS inputs ran at four times the core's current density, so their gm
+  did not follow the core's over temperature. Split-source degeneration on
+  rppd, at a factor of 2.1 to 2.3, cut the spread of gm2 R over the five
+  corners from +-10 % to +-5 %.
+- The core's unit current rose 12.5 % from 2.7 to 3.6 V at -40 C, from
+  channel-length modulation in its 1 um devices, and the slow corners sit at
+  2.7 V and the fast ones at 3.6 V. NMOS cascodes on both core NMOS drains
+  took that to under 1 % and gm2 R to +-2.3 %. PMOS cascodes on the mirror
+  were tried as well and gave nothing further, so the core has none.
+- NMOS FCS devices of 0.5 um left their pairs at +-2.9 % over the corners,
+  because their gm carries the body factor n, which the degeneration does
+  not divide out. At 1 um the NMOS pairs hold +-1.9 % and the PMOS pairs
+  +-1.3 %. At 2 um the NMOS pairs would hold +-1.4 %, but the gate area
+  doubles the VDTA's load on lp.
+
+The table below gives the block bench's corner at code 0, as a share of
+nominal, for the three process corners at -40, 27 and 125 C (``signoff sim
+signoff/aaf.toml gm --corner C --at temp=-40,27,125``, schematic, commit
+6abb17d; ss is at 2.7 V with high passives and ff at 3.6 V with low
+passives, as ``signoff sim`` sets them). The first cut's figures come from
+the same bench run outside signoff on the cells of commit ac7e41c. The
+block bench takes the bank unit as exactly 8 units, so its typical value
+sits above the filter's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - First cut, -40 / 27 / 125 C
+     - Now, -40 / 27 / 125 C
+   * - ss, 2.7 V, passives high
+     - 0.827 / 0.760 / 0.697
+     - 0.872 / 0.855 / 0.827
+   * - tt, 3.3 V
+     - 1.064 / 0.966 / 0.874
+     - 1.060 / 1.040 / 1.005
+   * - ff, 3.6 V, passives low
+     - 1.355 / 1.221 / 1.098
+     - 1.314 / 1.289 / 1.246
+
+At typical process the corner now falls 5.2 % from -40 to 125 C, of which
+rppd's temperature coefficient takes 2.8 %, against 18 % in the first cut.
+
+1.19 Mismatch spread of the corner
+----------------------------------
+
+In the first cut the corner's spread from mismatch was 2.7 % (sigma over
+mean, 30 samples) at fast and cold, common to every code. Runs of the block
+bench with the mismatch of one group of devices at a time (every other
+device with ``mm_ok=0``, 30 fixed seeds each, outside signoff) gave the
+figures below. The core pair and the core mirror set most of it, because a
+threshold step across either moves every tail at once, and the first cut
+held them in 10 to 40 um2 each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group with mismatch, fast and cold
+     - First cut (ac7e41c)
+     - Now (6abb17d)
+   * - Every device
+     - 2.73 %
+     - 0.69 %
+   * - Core pair (xnref, xnres)
+     - 1.50 %
+     - 0.44 %
+   * - Core PMOS mirror (xpref, xpmir)
+     - 1.57 %
+     - 0.26 %
+   * - FCS tails
+     - 0.48 %
+     - 0.07 % (NMOS), 0.06 % (PMOS)
+   * - FCS pairs
+     - 0.17 %
+     - 0.05 to 0.06 %
+   * - Core and degeneration resistors
+     - 0.08 %
+     - 0.06 %, 0.08 %
+   * - Cascodes, bias cell
+     - not run
+     - 0.03 to 0.05 %
+
+K = 8 by NMOS area, 2 um mirror units (the core pair 80 and 640 um2, each
+reference 160 um2) and the degeneration together bring it under 1 %. Mirror
+units of 4 um gave 0.39 %, but their drains put 160 to 180 fF more on the
+filter nodes through the degenerated pairs.
+
+1.20 Power-down operating point of the cascoded core
+----------------------------------------------------
+
+With the core cascodes gated by a line made inside the VDTA, that line and
+the nodes under the cascodes floated in power-down, and the operating point
+needed gmin or source stepping at most codes and failed at some (idd, tt and
+fast and cold). The line vcn now comes from ``bias``: a half pb unit into a
+long diode whose foot opens in power-down while a clamp holds vcn at vdda.
+The cascodes then conduct and nr and nl are held. The operating point still
+needed more than ngspice's 100 Newton iterations at some codes and corners,
+so the project's options set itl1=500.
+
+1.21 Buffer bench without its bias
+----------------------------------
+
+When the core moved into the VDTA, the buffer bench kept only ``bias`` and
+gave a loop gain of 27 MHz at typical, with the tail biased by the start-up
+alone. The bench now holds the VDTA with its nodes at the common mode, which
+also loads nb as in the filter.
+
+1.22 Buffer current with the longer nb unit
+-------------------------------------------
+
+With the nb unit at 20u/2u, the buffer's 1 um tail on nb carried 146 uA
+instead of 190 uA, and the buffer's loop gain crossed 0 dB at 78 MHz at slow
+and hot. The tail is now 500u/1u.
+
+1.23 Core cascodes without headroom at the hot corners
+------------------------------------------------------
+
+The first cascode line came from a 1u/4u diode, and left xncasr 44 mV into
+saturation at fast and hot while xnref had 187 mV, and the PMOS cascodes
+tried at the same time 21 mV (swing replicas of the core, fast and hot).
+A long diode follows neither the cascode's threshold nor the core's overdrive
+over temperature. Diodes from 0.3u/0.6u to 1.5u/4u were compared at the five
+corners, and 1.2u/3u was kept. The review of the change found xncasr at
+least 51 mV and xnres at least 74 mV into saturation over the five corners
+and eight crossings (its own runs on the schematic).
+
+1.24 Simulator stop with a strong run driver
+--------------------------------------------
+
+With run driven by 2u/4u devices, the idd bench stopped at typical, code 3,
+with "timestep too small" at node in, at the edge where rdy rises and the
+precharge opens. Drivers of 1u/2u and 1.5u/3u run at every corner, so the
+driver is 1.5u/3u.
+
+1.25 Passband loss at code 3
+----------------------------
+
+The passband error of the function rows is 0.3 dB larger at code 3 than at
+code 0 (0.82 dB against 0.5 dB at slow and hot, extracted). The capacitance
+of the FCS source nodes (tail drains, well junctions and wiring, 40 to 90 fF
+each after extraction) shunts the degeneration at high frequency. The VDTA's
+admittances at 5 MHz account for 0.2 to 0.3 dB of droop in a block
+calculation. Shorter tails (1 um) would halve it but double the DC gain loss
+and the references' mismatch, so the loss stands with a margin of 0.18 dB.
+
+1.26 Extracted nodes and the centring
+-------------------------------------
+
+The extracted VDTA put about 0.2 pF more on each filter node than the
+schematic, and ratio_3_2 fell to 1.82 at typical. The fixed unit went from
+0.52 to 0.35 pF and segments 2 and 4 were trimmed again. Because the node's
+parasitics do not follow cap_cmim's corner, ratio_3_2 moves from 1.95 at
+fast and cold to 2.07 at slow and hot, so it is trimmed to 1.99 at typical
+to centre that range in its window. The core resistor went from 62 to 65 um
+(8.05 to 8.45 kohm) to put the corner at 0.955 of nominal at typical, where
+code 0 lies 8.8 % above its lower limit at slow and hot and 8.6 % below its
+upper limit at fast and cold.
+
+1.27 Device voltages after the redesign
+---------------------------------------
+
+With the degenerated VDTA extracted and the VDTA cascode at 0.6 um, the soa
+bench still misses rows soa_gate and soa_over (commit 372da03, decoder, bias,
+bank and buffer on the schematic, 3.6 V): gate_max_v 3.655 and 3.650 V,
+gate_held_v 3.615 and 3.623 V, over_supply_ns 108.7 and 244.4 ns at slow and
+cold and at slow and hot. Two mends were tried on soa_over, after the
+decoder's stacks of note 1.14:
+
+- The node under the run device of the sw4 stack floated while run and any
+  were both low after the supply ramp. The ramp left it 5 mV below vssa, and
+  junction leakage took 244 ns to bring it back (slow and hot). A keeper
+  NMOS of 0.5u/0.6u on nrun now holds each node under a run device (mid2,
+  mid4, mid5) at vssa while run is low. The figure at slow and hot fell to
+  131.1 ns, and the longest time above the supply moved to the bank
+  switch xsw2 (soa at slow and cold and at slow and hot, run outside the
+  project on the working tree).
+- A closed bank switch carries the filter node's tone current, about 2 uA
+  at 400 kHz on the 2.1 pF segment, and its drain then sits 0.5 to 1 mV
+  below vssa, which counts as above the supply at the bench's 0.5 mV
+  resolution. Bank switches three times as wide (30u, ng=6) in a copy cut
+  the figure at slow and cold from 108.7 to 32.0 ns; what is left is the
+  discharge of the bottom plates when every switch closes at power-down on
+  a trough. The width was not kept: it still misses the row, triples each
+  switch's drain junction on its bottom plate and its gate load on the
+  decoder, and the bank would have to be trimmed again.
+
+Row soa_gate is set by the overshoot of every gate driven by the decoder or
+the ready flag, through the gate-drain capacitance of the driver before it
+responds (note 1.16). The widened run driver (note 1.14), the charge
+cancellation on alive (note 1.15) and a stronger run driver (note 1.24) have
+been tried; the last one stopped the simulator. Both rows stay in
+``signoff/pending`` with their best figures.
+
 2 Crossings
 ===========
 
 The benches were run once outside CI at the crossings that the
 specification's ranges allow, by ``make crossings`` (scripts/crossings.sh) on
-commit bdf89aa, on the schematic and without mismatch. The crossings are slow
-and hot (ss, 2.7 V, 125 C, passives high), fast and cold (ff, 3.6 V, -40 C,
-passives low) and fast and hot at low supply (ff, 2.7 V, 125 C, passives
-low). Passives against the transistor corners were not run, because
-``signoff sim`` sets the passive corner with the process corner. The table
-below gives the figures that moved most.
+commit 372da03 with the decoder keepers of note 1.27 added, with the VDTA
+extracted and without mismatch. The script writes the crossings as corners of
+a configuration in ``build/crossings``, so that the passives can be set
+against the transistor corner:
+
+- fast and hot at low supply (ff, 2.7 V, 125 C, passives low);
+- slow and cold, passives low (ss, 2.7 V, -40 C);
+- slow and hot, passives low (ss, 2.7 V, 125 C);
+- fast and cold, passives high (ff, 3.6 V, -40 C);
+- fast and hot, passives high (ff, 3.6 V, 125 C).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Slow and hot
-     - Fast and cold
-     - Fast and hot, 2.7 V
-   * - fc at code 0, 1, 2, 3 (MHz)
-     - 1.363, 2.731, 5.489, 11.18
-     - 2.641, 5.256, 10.40, 20.58
-     - 2.018, 4.016, 7.958, 15.79
+     - ff 2.7 V hot
+     - ss cold, low
+     - ss hot, low
+     - ff cold, high
+     - ff hot, high
+   * - fc at code 0 (MHz)
+     - 2.241
+     - 2.355
+     - 2.216
+     - 1.646
+     - 1.552
+   * - fc at code 3 (MHz)
+     - 17.22
+     - 17.71
+     - 16.99
+     - 13.66
+     - 13.13
+   * - Ratios, lowest and highest
+     - 1.969, 1.978
+     - 1.932, 1.981
+     - 1.964, 1.981
+     - 2.017, 2.029
+     - 2.017, 2.061
    * - Worst THD over the codes (%)
-     - 0.374
-     - 0.208
-     - 0.350
+     - 0.218
+     - 0.138
+     - 0.151
+     - 0.198
+     - 0.292
+   * - Supply current (uA)
+     - 421.9
+     - 298.8
+     - 427.2
+     - 226.4
+     - 322.8
+   * - Power-down current (nA)
+     - 29.8
+     - 0.0
+     - 7.3
+     - 0.1
+     - 32.7
+   * - Wake-up, re-wake, start-up (us)
+     - 0.70, 0.71, 0.75
+     - 0.76, 0.71, 0.77
+     - 0.79, 0.79, 0.85
+     - 0.68, 0.64, 0.51
+     - 0.71, 0.71, 0.62
    * - Least saturation margin (mV)
-     - 93
-     - 244
-     - 163
-   * - Wake-up, start-up (us)
-     - 0.45, 0.42
-     - 0.19, 0.17
-     - 0.37, 0.37
+     - 53.8
+     - 90.6
+     - 137.6
+     - 85.1
+     - 73.8
    * - Buffer UGB (MHz), phase margin (deg)
-     - 92, 77.7
-     - 137, 76.4
-     - 115, 76.7
+     - 112.4, 73.3
+     - 119.8, 73.4
+     - 108.4, 74.0
+     - 105.1, 74.1
+     - 94.9, 74.7
    * - Passband error, stopband loss (dB)
-     - 0.67, 35.3
-     - 0.44, 24.9
-     - 0.59, 28.3
-   * - Supply current (uA), power-down current (nA)
-     - 299, 5.0
-     - 310, 0.2
-     - 393, 22.5
+     - 0.71, 26.4
+     - 0.70, 25.9
+     - 0.72, 26.6
+     - 0.78, 32.9
+     - 0.79, 33.5
    * - Noise at code 3 (uVrms)
-     - 209
-     - 158
-     - 219
+     - 235.5
+     - 183.5
+     - 239.0
+     - 180.8
+     - 235.3
+   * - soa gate_max_v, gate_held_v (V)
+     - 3.644, 3.615
+     - 3.656, 3.615
+     - 3.650, 3.623
+     - 3.645, 3.612
+     - 3.645, 3.615
+   * - soa pair_max_v (V), over_supply_ns
+     - 3.640, 81.0
+     - 3.615, 80.8
+     - 3.743, 93.1
+     - 3.613, 95.2
+     - 3.642, 109.0
 
-Every row holds at the crossings except the corner frequency, which leaves the
-30 % window at slow and hot (0.68 of nominal at code 0) and at fast and cold
-(1.32 of nominal at code 0), with the stretch noise goal missed at two
-crossings. Between -40 and 125 C the corner falls by 16 % at slow process and
-by 19 % at fast process, where rppd's temperature coefficient accounts for
-about 3 %. The rest is gm tracking 1/R poorly over temperature, because the
-FCS input devices run at four times the core device's current density and at
-half its length. The spread is 1.94 from the lowest to the highest corner
-against 1.86 for the window, so centring alone cannot recover it. The fix
-belongs to the corner work: FCS input devices at the core's density and
-length, or a core device matched to them. The case stays in
-``signoff/pending``.
+The swing bench also ran at slow and hot (ss, 2.7 V, 125 C, passives high),
+where the least margin is 100.7 mV.
+
+The corner frequency now holds its 30 % window at every crossing: code 0
+lies between 0.776 and 1.178 of nominal and code 3 between 0.821 and 1.107.
+The first cut left it at 0.68 and 1.32 of nominal at slow and hot and at
+fast and cold, because gm R fell 16 to 19 % from -40 to 125 C; the
+degeneration and the cascoded core of notes 1.18 and 1.19 took that out.
+The ratios, THD, wake-up and start-up, swing, buffer, function and
+power-down rows hold at every crossing. Rows soa_gate and soa_over miss as
+they do at the lock's corners (note 1.27), and the stretch goal for noise is
+missed at the three hot crossings.
+
+The supply current reaches 422 and 427 uA where the passives are low and the
+die is hot. The unit current follows 1/R, and the specification bounds the
+supply current at typical only (296.7 uA there), so no row is missed; the
+datasheet states the figure.
+

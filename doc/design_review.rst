@@ -15,7 +15,10 @@ severity, the fix now in the design (or the reason for none), and the run that
 covers it. Findings R1 to R14 came from the first review, findings R15 and R16
 from a second reading of the plan, and findings B1 to B4 from building the
 design. Findings R17 to R25 came from a review of the first cut on
-transistors, and R30 and R31 from the review of the second plan.
+transistors, and R26 to R31 from the review of the second plan. Findings R32
+to R37 came from a reading of the degenerated VDTA and its cascoded core,
+with the specification, by a helper who had no part in that change, backed by
+its own runs on the schematic.
 A run that is named but not yet built is stated as such, and its item is
 listed in ``signoff/pending``.
 
@@ -130,10 +133,12 @@ The table below lists each finding with its failing case.
      - The corner rows can pass on the schematic VDTA while the extracted one
        with 50 fF more on bp and lp falls to 0.69 of nominal at code 3.
      - major
-     - A second configuration of kind analog runs the ac bench on the whole
-       filter with the extracted VDTA at every corner, under the same corner
-       limits. It comes with the VDTA layout.
-     - Not built yet; listed in ``signoff/pending``.
+     - The VDTA is drawn, and ``signoff/aaf.toml`` names its layout, so
+       every bench of the filter runs on the extracted VDTA at every corner,
+       under the same corner limits. ``signoff/vdta.toml`` signs off the
+       drawn cell itself.
+     - Rows ``fc_code*`` and ``ratio_*`` with 30 samples at every corner,
+       extracted.
    * - R16
      - The wake-up and start-up benches read a bypassed filter as settled
        while the precharge still ties the output to the input.
@@ -155,16 +160,17 @@ The table below lists each finding with its failing case.
        (design notes 1.11 to 1.14).
      - Rows ``soa_gate``, ``soa_pair``, ``soa_over``, ``soa_nmos_length``
        and ``soa_pmos_length`` at every corner at 3.6 V; unit tests of the
-       scan. Open while the VDTA and bank devices and the gate overshoots of
-       design notes 1.16 exceed them.
+       scan. Rows ``soa_gate`` and ``soa_over`` are open, listed in
+       ``signoff/pending``, while the bank switches and the gate overshoots
+       of design notes 1.27 exceed them.
    * - R18
      - A drawn vdta would have split every tail mirror and the core pair
        between a drawn and a schematic cell.
      - major
      - The drawn cell holds the whole constant-gm core with the tails it
        sets.
-     - LVS of the drawn cell in its kind-analog configuration; not built
-       yet.
+     - LVS of the drawn cell in its kind-analog configuration,
+       ``signoff/vdta.toml``.
    * - R19
      - With the settling band at 4 mV or 1 mV every unit test still passed.
      - major
@@ -216,23 +222,114 @@ The table below lists each finding with its failing case.
        hot (431 uA). The figures are from the review of the first cut.
      - minor
      - None, because the specification bounds none of them. The datasheet
-       states them once they are measured again after the VDTA redesign.
+       states them as measured again with the VDTA redesigned and extracted
+       (runs outside the project on commit 372da03).
      - The datasheet.
+   * - R26
+     - With no mismatch the corner at code 0 was 0.682 of nominal at slow and
+       hot and 1.321 at fast and cold (0.638 and 1.414 over 100 samples),
+       because gm R fell by 20 % from -40 to 125 C.
+     - blocker
+     - Slow and hot and fast and cold are corners, and the corner rows run 30
+       samples at each. The VDTA carries split-source degeneration and a
+       cascoded core (R27 to R29, design notes 1.18).
+     - Rows ``fc_code0`` to ``fc_code3`` at five corners with 30 samples,
+       extracted.
+   * - R27
+     - The corner budget left out the per-code terms, and with them restored
+       no typical centre fitted the window.
+     - major
+     - The centre is 0.955 of nominal at typical on the extracted core, with
+       code 0 at 0.762 (slow and hot) and 1.197 (fast and cold) of nominal
+       before mismatch. The per-code term across the corners came to +-2.5 %,
+       above its 2 % line, because the filter nodes' parasitics do not follow
+       cap_cmim (R33); it moves code 3 towards the window's centre.
+     - Rows ``fc_code*`` and ``ratio_*`` at five corners with 30 samples.
+   * - R28
+     - Moving the references into the drawn cell could not bring the
+       mismatch spread under 1 %; the core pair needed about five times its
+       area.
+     - major
+     - K = 8 by NMOS area, 2 um mirror units (core pair of 80 and 640 um2,
+       references of 160 um2) and the degeneration. The spread at code 0 is
+       0.39 to 0.64 % over the five corners (design notes 1.19).
+     - Rows ``fc_code*`` with 30 samples at every corner.
+   * - R29
+     - FCS pairs at the core's inversion level would track but distort.
+     - major
+     - Split-source degeneration on rppd, at factors of 2.15 (PMOS) and 2.3
+       (NMOS, 2.6 with the body term), with 113 uA in the VDTA and its core.
+       THD is 0.25 % or less at every code and corner.
+     - Rows ``thd_code*`` and ``fc_code*``.
    * - R30
      - An off segment's bottom plate follows its top plate, so a switch that
        closes with a tone on the filter sees its drain below ground.
      - major
      - The soa bench walks the codes with a 400 kHz tone, each segment
        opening on a peak and closing on a trough, and powers down on a
-       trough. The bank switches are open (design notes 1.16).
+       trough. The bank switches are open (design notes 1.27).
      - Rows ``soa_pair`` and ``soa_over``.
    * - R31
      - A device shorter than the rated lengths has no rating at all.
      - minor
      - Every device above 3.3 V keeps 0.6 um (NMOS) or 0.5 um (PMOS), and
        the soa bench prints the shortest gate among them. The VDTA cascode
-       xn1cas is open (design notes 1.16).
+       xn1cas is 0.6 um since the VDTA redesign.
      - Rows ``soa_nmos_length`` and ``soa_pmos_length``.
+   * - R32
+     - The NMOS pairs miss the 2 % line for gm R over the five corners: the
+       FCS1 NMOS pair is 0.974 of typical at slow and hot, because its gm
+       carries the body factor n, which the degeneration does not divide
+       out (review of the degenerated VDTA).
+     - minor
+     - None. Each FCS holds 0.980 to 1.016 with both its pairs, and the
+       corner rows hold with 7 % of margin. A 2 um NMOS would hold +-1.4 %
+       but double the gate load on lp (design notes 1.18).
+     - Rows ``fc_code*`` at five corners.
+   * - R33
+     - The per-code term is 2.5 times its budget: code 3 over code 0,
+       normalised to typical, is 1.050 at slow and hot and 0.955 at fast and
+       cold, and ratio_3_2 lies 2 % inside its limits.
+     - minor
+     - Ratio_3_2 is trimmed to 1.99 at typical, which centres its range over
+       the corners (1.935 to 2.058 over 150 samples, extracted).
+     - Row ``ratio_3_2`` at five corners with 30 samples, extracted.
+   * - R34
+     - Noise at code 3 is 204 uVrms against the 200 uVrms goal, 54 % of it
+       from the core reaching every tail through pb and nb.
+     - minor
+     - None yet. A low-pass on pb and nb inside the drawn cell would take the
+       core's share out (about 140 uVrms by hand), at a cost in wake-up time
+       that is not yet checked. The stretch row is printed unmet.
+     - Stretch row ``noise_code3``.
+   * - R35
+     - Three statements of the change did not hold: the unit current moves
+       1 % (not 0.1 %) from 2.7 to 3.6 V, itl1=500 still needs gmin
+       stepping at slow and cold, and the references' mismatch was quoted
+       as under 0.2 % each.
+     - minor
+     - The netlist's comments and the design notes carry the measured
+       figures (fc at code 0 moves 0.6 % over the supply range, the core
+       pair and mirror give 0.44 % and 0.26 % at fast and cold).
+     - The design notes.
+   * - R36
+     - Each FCS PMOS well sits on a source node, and neither the schematic
+       nor the kit's extraction holds its junction to the substrate (about
+       20 fF on each FCS1 source).
+     - minor
+     - The top level carries the kit's well diode on each well island's
+       source net, sized from the drawn islands. With them the corner at
+       code 3 falls 2 % before the trim.
+     - Every row of ``signoff/aaf.toml``; listed in ``signoff/pending`` as a
+       tool item.
+   * - R37
+     - At fast and hot the enable rise drives alive to -33 mV for 28 ns, so
+       xinv1p sees 3.63 V gate to source.
+     - minor
+     - None beyond the charge cancellation of design notes 1.15. The excess
+       is one of the gate overshoots that keep row ``soa_gate`` open
+       (design notes 1.27).
+     - Row ``soa_gate``, listed in ``signoff/pending``.
    * - B1
      - The whole filter's ratios came to 1.94, 1.90 and 1.83 at typical,
        because the filter nodes carry about 0.27 pF of VDTA and buffer

@@ -28,10 +28,11 @@ MODELS = f"""
 .lib {KIT}/models/cornerMOShv.lib mos_tt
 .lib {KIT}/models/cornerRES.lib res_typ
 .lib {KIT}/models/cornerCAP.lib cap_typ
+.lib {KIT}/models/cornerDIO.lib dio_tt
 .temp 27
 .param vdd = 3.3
 .param vcm = 1.35
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=500
 """
 
 PINS = """

@@ -21,7 +21,6 @@ README = os.path.join(ROOT, "README.md")
 BEGIN = "<!-- results: written by doc/results.py -->"
 END = "<!-- end of results -->"
 CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold")
-VDTA_CORNERS = {"tt": "tt", "slow_cold": "ss_cold", "fast_hot": "ff_hot"}
 LIMITS = [os.path.join(ROOT, "signoff", name)
           for name in ("aaf.limits.toml", "aaf.toml", "vdta.toml")]
 
@@ -81,8 +80,7 @@ def main():
              f"spread over 30 mismatch samples. The netlist column says "
              f"whether the VDTA was simulated extracted or as its schematic; "
              f"every other block is its schematic. Row gm_ratio is the drawn "
-             f"VDTA alone, at its own corners (ss_cold and ff_hot under "
-             f"slow_cold and fast_hot).",
+             f"VDTA alone, at the three corners of its own configuration.",
              "",
              "| Row | Limit | Unit | Netlist | " + " | ".join(CORNERS) + " |",
              "|---|---|---|---|" + "---|" * len(CORNERS)]
@@ -91,7 +89,7 @@ def main():
             continue
         label = f"{name} (stretch)" if stretch else name
         found = values[name]
-        cells = [cell(found.get(corner, found.get(VDTA_CORNERS.get(corner), [])))
+        cells = [cell(found.get(corner, []))
                  for corner in CORNERS]
         kinds = sorted({kind for samples in found.values() for _, kind in samples})
         lines.append(f"| {label} | {bound} | {unit} | {', '.join(kinds)} | "

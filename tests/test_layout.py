@@ -144,3 +144,74 @@ def test_missing_table_fails(tmp_path):
     script.write_text("ROWS = []\n")
     with pytest.raises(ValueError):
         layout_table(str(script))
+
+
+#------------------------------------------------------------------------------
+# well junctions
+#------------------------------------------------------------------------------
+# The kit's extraction gives no junction from an FCS PMOS's own well to the
+# substrate, so circuits/aaf.sp places the kit's well diode on each island's
+# source net. This test stands in for that extraction: every diode there must
+# have the size of a drawn NWell island, and every island but the supply's
+# must have its diode.
+TOP = os.path.join(ROOT, "circuits", "aaf.sp")
+GDS = os.path.join(ROOT, "build", "gds", "vdta.gds")
+NWELL = (31, 0)
+SUPPLY_WELL_MIN_UM2 = 1000.0   # the mirror and tail well on vdda, not an island
+
+
+def well_diodes(path):
+    sizes = []
+    with open(path) as handle:
+        for line in handle:
+            words = line.split("$")[0].split()
+            if len(words) >= 6 and words[3] == "ddnwpsub":
+                params = dict(word.split("=") for word in words[4:])
+                sizes.append(tuple(sorted((value(params["w"]) * 1e6,
+                                           value(params["l"]) * 1e6))))
+    return sorted(sizes)
+
+
+def drawn_islands(path):
+    import klayout.db as db
+    if not os.path.isfile(path):
+        raise FileNotFoundError(path)
+    layout = db.Layout()
+    layout.read(path)
+    layer = layout.find_layer(*NWELL)
+    if layer is None:
+        raise ValueError("no NWell in %s" % path)
+    region = db.Region(layout.top_cell().begin_shapes_rec(layer)).merged()
+    islands = []
+    for polygon in region.each():
+        if not polygon.is_box():
+            raise ValueError("an NWell island is not a rectangle")
+        box = polygon.bbox()
+        size = tuple(sorted((box.width() * layout.dbu, box.height() * layout.dbu)))
+        if size[0] * size[1] < SUPPLY_WELL_MIN_UM2:
+            islands.append(size)
+    return sorted(islands)
+
+
+def matched(diodes, islands, tolerance=0.1):
+    return len(diodes) == len(islands) and all(
+        abs(a[0] - b[0]) <= tolerance and abs(a[1] - b[1]) <= tolerance
+        for a, b in zip(diodes, islands))
+
+
+def test_well_diodes_match_drawn_islands():
+    diodes = well_diodes(TOP)
+    assert len(diodes) == 7
+    assert matched(diodes, drawn_islands(GDS))
+
+
+def test_well_match_sees_a_size_or_a_missing_diode():
+    islands = [(7.7, 11.22), (7.7, 14.74)]
+    assert matched([(7.7, 11.2), (7.7, 14.7)], islands)
+    assert not matched([(7.7, 11.2), (7.7, 29.4)], islands)
+    assert not matched([(7.7, 14.7)], islands)
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        drawn_islands(str(tmp_path / "vdta.gds"))

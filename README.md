@@ -17,33 +17,49 @@ With equal banks C and gm1 = 2 gm2 the response is
 
     H(s) = gm1 gm2 / (s^2 C^2 + 2 s gm2 C + gm1 gm2),   w0 = sqrt(2) gm2 / C,   Q = 0.707
 
-A constant-gm bias on rppd sets every gm proportional to 1/R, so the corner
-follows 1/(R C) of the passives. Both banks hold a fixed unit plus segments of
-1, 2 and 4 units of cap_cmim, switched at their ground ends, and a 3.3 V gate
-decoder sets 1, 2, 4 or 8 units in both at once. A single-stage NMOS-input OTA
-in unity feedback drives the output.
+Each of the four FCS pairs (PMOS and NMOS of FCS1 and FCS2) has split-source
+degeneration on rppd: two half tails, with an rppd between the two sources,
+so no DC falls across it. The pair's transconductance is 1/(Rs + 2/gm), and
+both terms follow 1/R of the kit's rppd. The degeneration factor is 2.15 for
+the PMOS pairs and 2.3 for the NMOS pairs, which divides what is left of the
+MOS's temperature, process and mismatch terms and widens the linear range by
+the same factor. Each FCS PMOS sits in an n-well tied to its own source.
+
+A constant-gm core in the VDTA sets every tail. It is a beta multiplier with
+K = 8 set by the NMOS areas, a 1:1 PMOS mirror, and NMOS cascodes that fix
+both core drains, so the unit current follows 1/R of the same rppd and not
+the supply. The mirror units are 2 um long, which gives the core and the two
+references the area that holds the corner's mismatch spread under 1 %. Both
+banks hold a fixed unit plus segments of 1, 2 and 4 units of cap_cmim,
+switched at their ground ends, and a 3.3 V gate decoder sets 1, 2, 4 or 8
+units in both at once. A single-stage NMOS-input OTA in unity feedback drives
+the output.
 
     code0 code1 en --> decoder --> sw1 sw2 sw4, pc pcb, ena enb
-    ena enb --> bias (constant gm on rppd, start-up) --> pb nb rdy --> decoder
+    ena enb --> bias (start-up, cascode line, clamps) --> vcn, rdy --> decoder
     in --> vdta.p        bp = vdta.z = vdta.xn ----- bank C2 (pre = in)
                          lp = vdta.n = vdta.zr = vdta.xp ----- bank C1 (pre = in)
+    vdta (constant-gm core) --> pb nb --> buffer tail
     lp --> buffer.inp    out = buffer.out = buffer.inn --> 2 pF
 
-In power-down the bias lines are clamped, every segment is on, the precharge
-gates hold both filter nodes at the input, and out is pulled to vssa. When en
-rises, the bias starts and raises rdy, and only then do the precharge gates
-open and the code take over the switches.
+In power-down the bias lines and the cascode line are clamped, every segment
+is on, the precharge gates hold both filter nodes at the input, and out is
+pulled to vssa. When en rises, the start-up kicks the core, rdy rises once the
+core carries current, and only then do the precharge gates open and the code
+take over the switches.
 
-The blocks are hand-written SPICE subcircuits, one a file in `circuits/`.
+The blocks are hand-written SPICE subcircuits, one a file in `circuits/`. The
+VDTA is also drawn, by `layout/vdta.py` on the kit's PCells, and every bench
+of the filter simulates that layout extracted.
 
 | File | Cell | Function |
 |---|---|---|
-| vdta.sp | vdta | FCS1 and FCS2 with their tails; inner nets sp1, sn1, sp2, sn2, dp1, dn1 |
-| bias.sp | bias | constant-gm core on rppd, level-sensitive start-up, clamps, rdy |
+| vdta.sp | vdta | FCS1 and FCS2 with split-source degeneration, their tails, and the cascoded constant-gm core; inner nets sp1i, sp1o, sn1i, sn1o, sp2n, sp2p, sn2n, sn2p, dp1, dn1, nr, nl, degen |
+| bias.sp | bias | level-sensitive start-up of the core, cascode line vcn, ready flag, power-down clamps |
 | bank.sp | bank | cap_cmim fixed unit and switched segments, precharge gate |
 | buffer.sp | buffer | NMOS-input OTA, out pulled to vssa in power-down |
 | decoder.sp | decoder | sg13_hv static CMOS gates for the code table |
-| aaf.sp | aaf | top level with estimated wire loads |
+| aaf.sp | aaf | top level with estimated wire loads and the VDTA's well junctions |
 
 ## 2 Pins
 
@@ -71,12 +87,18 @@ The decoder sets the segments from the code once en and rdy are both high.
 
 ## 3 Results
 
-The table below holds every row that has a figure. All figures come from the
-schematic with the kit's junction areas and estimated wire and plate loads.
-Supply current is bounded at typical and power-down current at fast and hot
-only, so those rows have no other corner. The corners are typical (tt, 3.3 V,
-27 C), slow_cold (ss, 2.7 V, -40 C, passives high) and fast_hot (ff, 3.6 V,
-125 C, passives low).
+The table below holds every row that has a figure. The VDTA is simulated from
+its drawn layout, extracted with its wiring capacitance, with the kit's well
+diode added on each FCS well island (section 5). The bias, bank, buffer and
+decoder are simulated from their netlists with the kit's junction areas and
+estimated wire and plate loads. Supply current is bounded at typical and
+power-down current at fast and hot only, so those rows have no other corner.
+The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C,
+passives high), fast_hot (ff, 3.6 V, 125 C, passives low), slow_hot (ss,
+2.7 V, 125 C, passives high) and fast_cold (ff, 3.6 V, -40 C, passives low).
+The soa rows run at 3.6 V at every corner. The rows of the drawn VDTA
+(`signoff/vdta.toml`) run at the three corners of its own configuration,
+tt, slow_cold and fast_hot.
 
 <!-- results: written by doc/results.py -->
 Figures from `signoff run signoff/aaf.toml` on commit 09daea3, every one on the schematic. A range is the spread over 30 mismatch samples.
@@ -115,20 +137,34 @@ Figures from `signoff run signoff/aaf.toml` on commit 09daea3, every one on the 
 | noise_code3 (stretch) | <= 200 | uVrms | 180 | 150.5 | 220 |
 <!-- end of results -->
 
-The peaking rows read 0 dB because the response has no peak. The pole Q,
-read off the low-pass node's AC response where its phase is -90 degrees in a
-run outside the benches, is 0.66 to 0.68 at every code and corner, a few
-percent under 0.707 because of the conductances loading the filter nodes. The
-passband error of the function rows (about 0.5 dB) is mostly DC gain: about
--0.3 dB from the VDTA's tails and -0.1 dB from the buffer's loop gain.
+The peaking rows read 0 dB because the response has no peak: the
+conductances that load the filter nodes leave the pole Q a little under
+0.707. The passband error of the function rows is mostly DC gain, from the
+VDTA's tails and the buffer's loop gain, and it grows at code 3, where the
+capacitance of the FCS source nodes shunts the degeneration (design notes
+1.25).
 
-The benches were also run at the crossings outside CI (`make crossings`).
-There the corner frequency leaves the 30 % window at slow and hot (0.68 of
-nominal) and at fast and cold (1.32 of nominal), which stands in
-`signoff/pending`, with its cause in section 2 of the design notes.
+The benches were also run at five crossings outside CI (`make crossings`,
+section 2 of the design notes), with the passives set against the transistor
+corners and the supply at its other end. The corner frequency holds its 30 %
+window there (code 0 from 0.776 to 1.178 of nominal), and every row holds
+except soa_gate and soa_over, which miss as they do at the five corners, and
+the stretch goal for noise.
+
+Figures that the specification does not bound, from runs outside the project
+with the VDTA extracted (commit 372da03):
+
+- Supply current at fast and hot: 428 uA, and 422 to 427 uA at the hot
+  crossings with low passives. The unit current follows 1/R, and the
+  specification bounds supply current at typical only.
+- THD with a 200 mV tone at the corner frequency of the code: 1.18 to 1.49 %
+  at slow and cold, with 0.57 to 1.13 dB of compression, and 0.67 to 0.91 %
+  at typical, with 0.23 to 0.54 dB.
+- Output offset at typical: -1.5 mV mean and 4.0 mV sigma over 30 mismatch
+  samples.
 
 The response and a wake-up at typical are shown below (made by
-`doc/plots.py`, schematic, typical corner).
+`doc/plots.py`, schematic VDTA, typical corner).
 
 ![Response at each code](doc/response.png)
 
@@ -139,43 +175,75 @@ ready flag) see up to 3.6 V. The kit rates its thick-oxide MOS at 3.3 V
 maximum at 27 C, for a gate of at least 0.6 um (NMOS) or 0.5 um (PMOS), and a
 longer gate does not raise that rating. The filter runs them at 3.6 V, as the
 kit's own IO library does. A device shorter than those lengths has no rating,
-so every device that sees more than 3.3 V keeps them. Over power-up, wake-up,
-a code walk and power-down at 3.6 V (bench soa), gate to source and gate to
-body must stay within the supply, and any other pair of terminals within the
-supply plus 0.45 V and above the supply for at most 20 ns.
+so every device that sees more than 3.3 V keeps them, which rows
+soa_nmos_length and soa_pmos_length hold. Over power-up, wake-up, a code walk
+and power-down at 3.6 V (bench soa), gate to source and gate to body must
+stay within the supply, and any other pair of terminals within the supply
+plus 0.45 V and above the supply for at most 20 ns. The design exceeds the
+rating there: the gates driven by the decoder and the ready flag overshoot
+the supply by up to 56 mV for a few nanoseconds at their edges (row
+soa_gate), and a closed bank switch carrying the filter's signal holds its
+drain up to 1 mV below ground, so its gate to drain stays above the supply for
+longer than 20 ns (row soa_over). Both rows stand in `signoff/pending`.
+
+### Layout
+
+The VDTA with its constant-gm core and bias mirrors is drawn by
+`layout/vdta.py` on the kit's PCells: 102.7 um by 146.5 um, with the FCS pairs
+and the core's pair and mirror in common-centroid rows and each FCS PMOS in a
+well island on its own source. `signoff/vdta.toml` runs DRC and LVS on it.
+The picture is made by `layout/plot.py` from `build/gds/vdta.gds`.
+
+![Drawn VDTA](doc/layout.png)
 
 ## 4 Use
 
 Two commands serve a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`,
-ngspice and `signoff` installed. The first runs the filter at typical and
-prints the corner of each code. The second installs the Python packages the
-tests import and runs the tests (the unit tests of the post scripts, then the
-whole sign-off, then the open items).
+ngspice, KLayout, Magic, netgen and `signoff` installed. The first draws the
+VDTA and runs the filter at typical, printing the corner of each code. The
+second installs the Python packages the tests import and runs the tests (the
+VDTA drawn, the unit tests of the post scripts and the layout, then the whole
+sign-off of both configurations, then the open items).
 
     make typical
     bash .ci/run
 
-`make test` is the test command itself, `make bench BENCH=thd CORNER=slow_cold`
-runs one bench at one corner, `make crossings` runs every bench at the
-corner crossings outside CI, and `make plots` redraws the datasheet curves
-(it needs matplotlib from PyPI).
+`make test` is the test command itself, `make layout` draws the VDTA into
+`build/gds/vdta.gds`, `make bench BENCH=thd CORNER=slow_cold` runs one bench
+at one corner, `make crossings` runs every bench at the corner crossings
+outside CI, `make plots` redraws the datasheet curves and `make plot-layout`
+the layout picture (the plots need matplotlib and scipy from PyPI).
 
 ## 5 Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine.
-`signoff run signoff/aaf.toml` runs every bench in `benches/` at the three
-corners, with 30 fixed-seed mismatch samples for the ratio rows, plants the
-faults in `tests/faults/` in a copy, and holds every figure to the
-specification's limits in `signoff/aaf.limits.toml`. Only its last line
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is listed in `signoff/pending`.
+Two configurations are signed off:
+
+- `signoff run signoff/aaf.toml` runs every bench in `benches/` on the whole
+  filter, with the VDTA extracted from `build/gds/vdta.gds`, at the five
+  corners, with 30 fixed-seed mismatch samples at each corner for the corner
+  and ratio rows. It plants the faults in `tests/faults/` in a copy and holds
+  every figure to the specification's limits in `signoff/aaf.limits.toml`.
+- `signoff run signoff/vdta.toml` checks the drawn VDTA itself: DRC on the
+  kit's deck, LVS against `circuits/vdta.sp`, the gm bench on the extracted
+  cell, and a planted layout fault.
+
+Only the last line `SIGNOFF PASS` of each is signed off. `SIGNOFF OPEN` means
+that everything that failed is listed in `signoff/pending`.
+
+The kit's extraction gives no junction from an FCS PMOS's own n-well to the
+substrate. The top level places the kit's well diode on each well island's
+source net, sized from the drawn islands, and a unit test holds those sizes
+to the layout; the item stands in `signoff/pending` as a tool item.
 
 ## 6 Open items
 
-The design review of the plan and the design notes kept while building are in
-`doc/`.
+The design review of the plan, with the reviews of the first cut and of the
+degenerated VDTA, and the design notes kept while building are in `doc/`.
 
-The real-number model, the control RTL, its stock-flow script and the VDTA
-layout are not built yet, so the model, logic and flow rows and the layout and
-logic faults stand in `signoff/pending`, each with its reason. The stretch
-goal for noise is missed on the schematic and is listed there too.
+The real-number model, the control RTL and its stock-flow script are not
+built yet, so the model, logic and flow rows and the logic and model faults
+stand in `signoff/pending`, each with its reason. Rows soa_gate and soa_over
+are missed after the recorded attempts of the design notes (1.14, 1.15, 1.24
+and 1.27) and stand there with their best figures. The stretch goal for noise
+is missed with the VDTA extracted and is listed there too.
