@@ -59,7 +59,7 @@ xinv2n     rdy      alivebar vssa   vssa  sg13_hv_nmos w=1u   l=0.6u ng=1
 * vdda and keep the core cascodes on. The core nodes under them are then
 * defined, and the power-down operating point converges.
 xcasnsrc   vcn      pb       vdda   vdda  sg13_hv_pmos w=20u  l=2u   ng=1 ; half a pb unit
-xcasn      vcn      vcn      casns  vssa  sg13_hv_nmos w=1.2u l=3u   ng=1 ; vcn near 1.0 V, 70 mV or more of margin on every core NMOS
+xcasn      vcn      vcn      casns  vssa  sg13_hv_nmos w=1.2u l=3u   ng=1 ; vcn near 1.0 V, 50 mV or more of margin on every core NMOS
 xcasnsw    casns    ena      vssa   vssa  sg13_hv_nmos w=2u   l=0.6u ng=1
 
 *------------------------------------------------------------------------------

@@ -491,7 +491,20 @@ the ready flag, through the gate-drain capacitance of the driver before it
 responds (note 1.16). The widened run driver (note 1.14), the charge
 cancellation on alive (note 1.15) and a stronger run driver (note 1.24) have
 been tried; the last one stopped the simulator. Both rows stay in
-``signoff/pending`` with their best figures.
+``signoff/pending`` with their best figures. With the keepers in, the CI run
+on commit dd1d341 gives gate_max_v 3.644 to 3.657 V and over_supply_ns 73.5
+to 131.1 ns over the five corners (131.1 ns at slow and hot, on the bank
+switch).
+
+1.28 Planted power-down fault no longer applied
+-----------------------------------------------
+
+The patch of fault pd_reversed adds its leak after the bias cell's last
+clamp, and the clamp on vcn added with the cascoded core (commit 6abb17d)
+changed that context, so the patch stopped applying and the faults check
+reported an error (CI run on commit dd1d341). The patch now takes the new
+last clamp as its context, and row ipd catches the fault again (``signoff
+run signoff/aaf.toml --only faults``, 3 of 3 caught).
 
 2 Crossings
 ===========

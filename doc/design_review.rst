@@ -259,7 +259,8 @@ The table below lists each finding with its failing case.
      - major
      - Split-source degeneration on rppd, at factors of 2.15 (PMOS) and 2.3
        (NMOS, 2.6 with the body term), with 113 uA in the VDTA and its core.
-       THD is 0.25 % or less at every code and corner.
+       THD is 0.26 % or less at every code and corner (0.252 % at fast and
+       hot, code 3, in the CI run on commit dd1d341).
      - Rows ``thd_code*`` and ``fc_code*``.
    * - R30
      - An off segment's bottom plate follows its top plate, so a switch that

@@ -77,10 +77,14 @@ def main():
     lines = [BEGIN,
              f"Figures from `signoff run` of signoff/aaf.toml and "
              f"signoff/vdta.toml on commit {sys.argv[1]}. A range is the "
-             f"spread over 30 mismatch samples. The netlist column says "
-             f"whether the VDTA was simulated extracted or as its schematic; "
-             f"every other block is its schematic. Row gm_ratio is the drawn "
-             f"VDTA alone, at the three corners of its own configuration.",
+             f"spread over 30 mismatch samples. The netlist column is the label "
+             f"that signoff writes beside each figure: schematic where any "
+             f"block ran from its netlist, layout where the drawn cell ran "
+             f"alone. In every row of signoff/aaf.toml the VDTA ran extracted "
+             f"from build/gds/vdta.gds and the decoder, bias, bank and buffer "
+             f"from their netlists, as the run's notes say. Row gm_ratio is "
+             f"the drawn VDTA alone, at the three corners of its own "
+             f"configuration.",
              "",
              "| Row | Limit | Unit | Netlist | " + " | ".join(CORNERS) + " |",
              "|---|---|---|---|" + "---|" * len(CORNERS)]

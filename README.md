@@ -101,40 +101,47 @@ The soa rows run at 3.6 V at every corner. The rows of the drawn VDTA
 tt, slow_cold and fast_hot.
 
 <!-- results: written by doc/results.py -->
-Figures from `signoff run signoff/aaf.toml` on commit 09daea3, every one on the schematic. A range is the spread over 30 mismatch samples.
+Figures from `signoff run` of signoff/aaf.toml and signoff/vdta.toml on commit dd1d341 (CI run of .ci/run on a clean clone, 878 s). A range is the spread over 30 mismatch samples. The netlist column is the label that signoff writes beside each figure: schematic where any block ran from its netlist, layout where the drawn cell ran alone. In every row of signoff/aaf.toml the VDTA ran extracted from build/gds/vdta.gds and the decoder, bias, bank and buffer from their netlists, as the run's notes say. Row gm_ratio is the drawn VDTA alone, at the three corners of its own configuration.
 
-| Row | Limit | Unit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| fc_code0 | >= 1.4 and <= 2.6 | MHz | 1.888 | 1.625 | 2.13 |
-| fc_code1 | >= 2.8 and <= 5.2 | MHz | 3.772 | 3.254 | 4.241 |
-| fc_code2 | >= 5.6 and <= 10.4 | MHz | 7.526 | 6.531 | 8.405 |
-| fc_code3 | >= 11.2 and <= 20.8 | MHz | 15.1 | 13.24 | 16.66 |
-| ratio_1_0 | >= 1.9 and <= 2.1 |  | 1.996 to 1.998 | 2.002 to 2.004 | 1.989 to 1.991 |
-| ratio_2_1 | >= 1.9 and <= 2.1 |  | 1.994 to 1.997 | 2.005 to 2.008 | 1.98 to 1.983 |
-| ratio_3_2 | >= 1.9 and <= 2.1 |  | 2.002 to 2.008 | 2.023 to 2.029 | 1.979 to 1.984 |
-| peaking_code0 | <= 0.5 | dB | 0 | 0 | 0 |
-| peaking_code1 | <= 0.5 | dB | 0 | 0 | 0 |
-| peaking_code2 | <= 0.5 | dB | 0 | 0 | 0 |
-| peaking_code3 | <= 0.5 | dB | 0 | 0 | 0 |
-| thd_code0 | <= 1 | % | 0.2488 | 0.4869 | 0.2707 |
-| thd_code1 | <= 1 | % | 0.2619 | 0.4821 | 0.3179 |
-| thd_code2 | <= 1 | % | 0.2765 | 0.4603 | 0.3754 |
-| thd_code3 | <= 1 | % | 0.2635 | 0.396 | 0.425 |
-| idd_code0 | <= 400 | uA | 292.8 | - | - |
-| idd_code1 | <= 400 | uA | 292.8 | - | - |
-| idd_code2 | <= 400 | uA | 292.8 | - | - |
-| idd_code3 | <= 400 | uA | 292.8 | - | - |
-| ipd | <= 1 | uA | - | - | 0.02547 |
-| wakeup | <= 2 | us | 0.1118 | 0.1383 | 0.2118 |
-| startup | <= 2 | us | 0.0752 | 0.1999 | 0.2621 |
-| stack_swing | >= 0 | mV | - | 117.1 | - |
-| buffer_ugb | >= 50 | MHz | 111.7 | 96.98 | 121.2 |
-| buffer_pm | >= 60 | deg | 74.11 | 75.09 | 73.25 |
-| function_typical_pass | <= 1 | dB | 0.5036 | - | - |
-| function_typical_stop | >= 20 | dB | 30.06 | - | - |
-| function_pass | <= 1 | dB | 0.5036 | 0.5414 | 0.5385 |
-| function_stop | >= 20 | dB | 30.06 | 33.92 | 27.26 |
-| noise_code3 (stretch) | <= 200 | uVrms | 180 | 150.5 | 220 |
+| Row | Limit | Unit | Netlist | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|---|---|
+| fc_code0 | >= 1.4 and <= 2.6 | MHz | schematic | 1.888 to 1.931 | 1.596 to 1.639 | 2.236 to 2.275 | 1.51 to 1.537 | 2.363 to 2.423 |
+| fc_code1 | >= 2.8 and <= 5.2 | MHz | schematic | 3.779 to 3.859 | 3.223 to 3.307 | 4.429 to 4.502 | 3.048 to 3.102 | 4.679 to 4.792 |
+| fc_code2 | >= 5.6 and <= 10.4 | MHz | schematic | 7.57 to 7.707 | 6.56 to 6.707 | 8.742 to 8.863 | 6.212 to 6.309 | 9.208 to 9.39 |
+| fc_code3 | >= 11.2 and <= 20.8 | MHz | schematic | 15.07 to 15.29 | 13.28 to 13.5 | 17.28 to 17.49 | 12.76 to 12.92 | 17.92 to 18.2 |
+| ratio_1_0 | >= 1.9 and <= 2.1 |  | schematic | 1.999 to 2.001 | 2.017 to 2.019 | 1.978 to 1.981 | 2.018 to 2.019 | 1.977 to 1.98 |
+| ratio_2_1 | >= 1.9 and <= 2.1 |  | schematic | 1.997 to 2.003 | 2.028 to 2.035 | 1.968 to 1.974 | 2.034 to 2.038 | 1.959 to 1.968 |
+| ratio_3_2 | >= 1.9 and <= 2.1 |  | schematic | 1.98 to 1.997 | 2.009 to 2.03 | 1.97 to 1.982 | 2.045 to 2.059 | 1.932 to 1.954 |
+| peaking_code0 | <= 0.5 | dB | schematic | 0 | 0 | 0 | 0 | 0 |
+| peaking_code1 | <= 0.5 | dB | schematic | 0 | 0 | 0 | 0 | 0 |
+| peaking_code2 | <= 0.5 | dB | schematic | 0 | 0 | 0 | 0 | 0 |
+| peaking_code3 | <= 0.5 | dB | schematic | 0 | 0 | 0 | 0 | 0 |
+| thd_code0 | <= 1 | % | schematic | 0.1181 | 0.1621 | 0.0975 | 0.1286 | 0.1042 |
+| thd_code1 | <= 1 | % | schematic | 0.1234 | 0.159 | 0.1424 | 0.1412 | 0.1063 |
+| thd_code2 | <= 1 | % | schematic | 0.1453 | 0.1706 | 0.1981 | 0.1624 | 0.126 |
+| thd_code3 | <= 1 | % | schematic | 0.1724 | 0.1749 | 0.2515 | 0.1787 | 0.1572 |
+| idd_code0 | <= 400 | uA | schematic | 296.7 | - | - | - | - |
+| idd_code1 | <= 400 | uA | schematic | 296.7 | - | - | - | - |
+| idd_code2 | <= 400 | uA | schematic | 296.7 | - | - | - | - |
+| idd_code3 | <= 400 | uA | schematic | 296.7 | - | - | - | - |
+| ipd | <= 1 | uA | schematic | - | - | 0.03272 | - | - |
+| wakeup | <= 2 | us | schematic | 0.6833 | 0.8769 | 0.608 | 0.9005 | 0.5672 |
+| startup | <= 2 | us | schematic | 0.535 | 0.8438 | 0.5684 | 0.9475 | 0.2355 |
+| stack_swing | >= 0 | mV | schematic | - | 68.56 | - | - | - |
+| buffer_ugb | >= 50 | MHz | schematic | 107 | 98.42 | 114.8 | 89.53 | 127.4 |
+| buffer_pm | >= 60 | deg | schematic | 74.11 | 74.72 | 73.34 | 75.21 | 72.74 |
+| function_typical_pass | <= 1 | dB | schematic | 0.7196 | - | - | - | - |
+| function_typical_stop | >= 20 | dB | schematic | 29.65 | - | - | - | - |
+| function_pass | <= 1 | dB | schematic | 0.7196 | 0.8143 | 0.6665 | 0.8245 | 0.6581 |
+| function_stop | >= 20 | dB | schematic | 29.65 | 33.2 | 26.25 | 33.81 | 25.62 |
+| noise_code3 (stretch) | <= 200 | uVrms | schematic | 205.7 | 182.6 | 236.3 | 237.7 | 181.6 |
+| rewake | <= 2 | us | schematic | 0.6584 | 0.8238 | 0.6069 | 0.9026 | 0.5345 |
+| soa_gate | <= 3.6 | V | schematic | 3.647 | 3.657 | 3.644 | 3.65 | 3.644 |
+| soa_pair | <= 4.05 | V | schematic | 3.614 | 3.614 | 3.64 | 3.745 | 3.612 |
+| soa_over | <= 20 | ns | schematic | 99.85 | 108.5 | 81.01 | 131.1 | 73.52 |
+| soa_nmos_length | >= 0.6 | um | schematic | 0.6 | 0.6 | 0.6 | 0.6 | 0.6 |
+| soa_pmos_length | >= 0.5 | um | schematic | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |
+| gm_ratio | >= 1.9 and <= 2.1 |  | layout | 1.983 | 1.984 | 1.98 | - | - |
 <!-- end of results -->
 
 The peaking rows read 0 dB because the response has no peak: the
@@ -181,7 +188,7 @@ and power-down at 3.6 V (bench soa), gate to source and gate to body must
 stay within the supply, and any other pair of terminals within the supply
 plus 0.45 V and above the supply for at most 20 ns. The design exceeds the
 rating there: the gates driven by the decoder and the ready flag overshoot
-the supply by up to 56 mV for a few nanoseconds at their edges (row
+the supply by up to 57 mV for a few nanoseconds at their edges (row
 soa_gate), and a closed bank switch carrying the filter's signal holds its
 drain up to 1 mV below ground, so its gate to drain stays above the supply for
 longer than 20 ns (row soa_over). Both rows stand in `signoff/pending`.
