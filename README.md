@@ -101,7 +101,7 @@ The soa rows run at 3.6 V at every corner. The rows of the drawn VDTA
 tt, slow_cold and fast_hot.
 
 <!-- results: written by doc/results.py -->
-Figures from `signoff run` of signoff/aaf.toml and signoff/vdta.toml on commit dd1d341 (CI run of .ci/run on a clean clone, 878 s). A range is the spread over 30 mismatch samples. The netlist column is the label that signoff writes beside each figure: schematic where any block ran from its netlist, layout where the drawn cell ran alone. In every row of signoff/aaf.toml the VDTA ran extracted from build/gds/vdta.gds and the decoder, bias, bank and buffer from their netlists, as the run's notes say. Row gm_ratio is the drawn VDTA alone, at the three corners of its own configuration.
+Figures from `signoff run` of signoff/aaf.toml and signoff/vdta.toml on commit b217204 (.ci/run on a clean clone, 950 s, SIGNOFF OPEN for aaf and SIGNOFF PASS for vdta; the run on dd1d341 gave the same figures). A range is the spread over 30 mismatch samples. The netlist column is the label that signoff writes beside each figure: schematic where any block ran from its netlist, layout where the drawn cell ran alone. In every row of signoff/aaf.toml the VDTA ran extracted from build/gds/vdta.gds and the decoder, bias, bank and buffer from their netlists, as the run's notes say. Row gm_ratio is the drawn VDTA alone, at the three corners of its own configuration.
 
 | Row | Limit | Unit | Netlist | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|---|---|
