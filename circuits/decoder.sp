@@ -61,9 +61,9 @@ xanyp    any   code1b vdda   vdda  sg13_hv_pmos  w=0.5u  l=0.5u  $ holds any hig
 
 * While run is low the node under each stack's run device would float, and
 * the supply ramp left it below vssa, so a keeper on nrun holds it at vssa.
-xkeep2   mid2  nrun   vssa   vssa  sg13_hv_nmos  w=0.5u  l=0.6u  $ keeper, holds a stack node only
-xkeep4   mid4  nrun   vssa   vssa  sg13_hv_nmos  w=0.5u  l=0.6u  $ keeper, holds a stack node only
-xkeep5   mid5  nrun   vssa   vssa  sg13_hv_nmos  w=0.5u  l=0.6u  $ keeper, holds a stack node only
+xkeep2   mid2  nrun   vssa   vssa  sg13_hv_nmos  w=0.5u  l=0.6u  $ smallest: carries only junction leakage
+xkeep4   mid4  nrun   vssa   vssa  sg13_hv_nmos  w=0.5u  l=0.6u  $ smallest: carries only junction leakage
+xkeep5   mid5  nrun   vssa   vssa  sg13_hv_nmos  w=0.5u  l=0.6u  $ smallest: carries only junction leakage
 
 * sw1 = not (run and code1 and code0)
 xsw1n1   sw1   run    mid2   vssa  sg13_hv_nmos  w=1u    l=0.6u  $ stack of three, 55 fF in 3 ns

@@ -43,6 +43,15 @@ def limits():
     return table
 
 
+def extracted_cells():
+    """Cells that signoff/aaf.toml simulates from their layout; the caption
+    names them, so a configuration without them must not get that caption."""
+    import tomllib
+    with open(os.path.join(ROOT, "signoff", "aaf.toml"), "rb") as handle:
+        cells = tomllib.load(handle).get("cell", [])
+    return sorted(entry["name"] for entry in cells if "layout" in entry)
+
+
 def read_values(paths):
     values = {}
     for path in paths:
@@ -73,6 +82,9 @@ def main():
     if len(sys.argv) < 2:
         raise SystemExit("usage: results.py COMMIT [VALUES_CSV ...]")
     bounds = limits()
+    if extracted_cells() != ["vdta"]:
+        raise SystemExit("results: signoff/aaf.toml no longer simulates just the "
+                         "VDTA from its layout; the caption must change")
     values = read_values(sys.argv[2:] or VALUES)
     lines = [BEGIN,
              f"Figures from `signoff run` of signoff/aaf.toml and "
