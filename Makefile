@@ -8,7 +8,7 @@ BENCH   ?= ac
 CORNER  ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all typical bench unit signoff pending test plots crossings layout plot-layout clean
+.PHONY: all typical bench unit signoff pending test plots characterise datasheet records logic flow model crossings layout plot-layout clean
 
 all: test
 
@@ -40,9 +40,33 @@ test: layout unit
 crossings: layout
 	bash scripts/crossings.sh
 
-# datasheet curves from typical runs
+# characterisation beyond the rows, outside CI
+characterise: layout
+	$(PYTHON) doc/characterise.py
+	$(PYTHON) doc/datasheet.py --without-signoff
+
+# datasheet curves from the characterisation runs (needs matplotlib)
 plots:
 	$(PYTHON) doc/plots.py
+
+# datasheet tables after signoff run of both configurations
+COMMIT ?= $(shell git rev-parse --short HEAD)
+datasheet:
+	$(PYTHON) doc/datasheet.py $(COMMIT)
+
+# model, control logic and its stock flow, one run each
+model: layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+flow:
+	bash flow/run.sh build/flow
+
+# records too long for CI, from the model at typical
+records: layout
+	$(PYTHON) model/records.py
 
 # drawn VDTA core and its picture
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -55,4 +79,4 @@ plot-layout: layout
 	$(KLAYOUT) -r layout/plot.py
 
 clean:
-	rm -rf build .pytest_cache tests/__pycache__ benches/post/__pycache__
+	rm -rf build .pytest_cache tests/__pycache__ benches/__pycache__ benches/post/__pycache__ benches/logic/__pycache__ flow/__pycache__

@@ -506,6 +506,57 @@ reported an error (CI run on commit dd1d341). The patch now takes the new
 last clamp as its context, and row ipd catches the fault again (``signoff
 run signoff/aaf.toml --only faults``, 3 of 3 caught).
 
+1.29 Two-node model far from the transistors at code 3
+-----------------------------------------------------
+
+The first cut of the real-number model held only the two filter nodes: gm1,
+gm2 and the node conductances from the held-node admittances at 100 kHz, and
+each node's capacitance at the code's nominal corner. Its corner lay 1.7 %
+above the transistors' at code 0 and 22.6 % above at code 3 (typical, VDTA
+extracted). Exact admittances at 16 MHz gave the right corner, so the block
+runs were right and the model's frequency dependence was missing: the real
+part of the transfer from lp into bp rose from 72 uS at 100 kHz to 90 uS at
+16 MHz. The cause is the bias lines. The buffer tail and the FCS tails couple
+the filter nodes onto nb and pb through their gate-drain capacitance, and the
+lines move every tail at once. With both lines held at AC ground by an ideal
+1 uF (a scratch test, not a circuit), the two-node model came within 1.1 to
+-1.7 % of the transistors, and the transistors' corner at code 3 rose from
+15.2 to 20.0 MHz. The bias lines therefore lower code 3's corner by about a
+quarter, which the bank trim of note 1.26 took up, and their share follows
+the MOS corner rather than cap_cmim, which adds to the per-code spread
+(design review R33).
+
+The model now holds pb and nb as nodes of their own. The block run holds
+each line at its operating point, found first through 1 Gohm, and reads the
+admittances between all four nodes and the input. Its corner lies within
+-2.49 to 1.70 % of the transistors' over the five corners (``signoff sim
+signoff/aaf.toml model``, all corners). Decoupling the lines in the circuit
+was tried in scratch runs with ideal capacitors only: 5 pF on each line moved
+code 3 to 18.4 MHz and left the two-node model 6.4 % high, 20 pF left it
+within 2.9 %. It was not built, because it needs a re-trim of the banks and
+slows the wake-up by the lines' charge; design review R38 keeps it.
+
+1.30 String cases in Icarus
+---------------------------
+
+The model's parameter reader first matched names in a ``case`` on a string.
+Icarus 13 compares the literals at a wrong width and stops at run time
+(``%cmp/u operand width mismatch``). The names are now compared with ``==``
+in a chain of ``if``. A ``foreach`` over all three dimensions of the
+parameter arrays inside a loop over the codes also cleared the codes set
+before it, so the capacitance matrix at 8 units was singular; the arrays are
+now cleared once, before the loop.
+
+1.31 Stock flow floorplan too small for the power grid
+------------------------------------------------------
+
+With an 80 um die the stock flow stopped at PDN-0185, with no room for the
+TopMetal1 straps of the platform's grid. The die is now 130 um with a 90 um
+core, which the seven cells of the control logic leave mostly empty. In the
+reset test, Icarus 13 reports a variable bit-select as unknown under
+``$isunknown`` even when it is known, so each output bit is copied out and
+compared with 0 and 1.
+
 2 Crossings
 ===========
 

@@ -18,7 +18,7 @@ design. Findings R17 to R25 came from a review of the first cut on
 transistors, and R26 to R31 from the review of the second plan. Findings R32
 to R37 came from a reading of the degenerated VDTA and its cascoded core,
 with the specification, by a helper who had no part in that change, backed by
-its own runs on the schematic.
+its own runs on the schematic. R38 came from building the real-number model.
 A run that is named but not yet built is stated as such, and its item is
 listed in ``signoff/pending``.
 
@@ -331,6 +331,18 @@ The table below lists each finding with its failing case.
        is one of the gate overshoots that keep row ``soa_gate`` open
        (design notes 1.27).
      - Row ``soa_gate``, listed in ``signoff/pending``.
+   * - R38
+     - The bias lines pb and nb carry the filter's signal through the tails'
+       gate-drain capacitance. At code 3, typical, they lower the corner
+       from 20.0 to 15.2 MHz, and a model of the two filter nodes alone
+       reads 22.6 % high (design notes 1.29).
+     - major
+     - The bank trim takes up the typical share. The model holds both lines
+       as nodes of their own. Decoupling the lines in the circuit (20 pF
+       each in a scratch run with ideal capacitors) is not built, because it
+       needs a re-trim of both banks and slows the wake-up.
+     - Rows ``model_code0`` to ``model_code3`` at every corner; open item
+       ``budget-per-code``.
    * - B1
      - The whole filter's ratios came to 1.94, 1.90 and 1.83 at typical,
        because the filter nodes carry about 0.27 pF of VDTA and buffer

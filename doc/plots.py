@@ -1,19 +1,14 @@
 #!/usr/bin/env python3
 #------------------------------------------------------------------------------
-# plots.py           datasheet curves at typical, schematic
+# plots.py           datasheet curves from the characterisation runs
 #------------------------------------------------------------------------------
-"""Writes doc/response.png and doc/wakeup.png.
+"""Writes doc/response.png, doc/wakeup.png and doc/thd.png from the run
+folders that doc/characterise.py leaves in build/characterise, and from
+doc/characterisation.csv. It runs no simulation."""
 
-Both come from ngspice runs of circuits/aaf.sp at the typical corner (tt,
-3.3 V, 27 C, typical passives) on the schematic, made by this script. The
-PNG files are generated and committed with it.
-"""
-
+import json
 import os
-import shutil
-import subprocess
 import sys
-import tempfile
 
 import matplotlib
 
@@ -21,129 +16,116 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import datasheet  # noqa: E402
+
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
-                   "libs.tech", "ngspice")
-MODELS = f"""
-.lib {KIT}/models/cornerMOShv.lib mos_tt
-.lib {KIT}/models/cornerRES.lib res_typ
-.lib {KIT}/models/cornerCAP.lib cap_typ
-.lib {KIT}/models/cornerDIO.lib dio_tt
-.temp 27
-.param vdd = 3.3
-.param vcm = 1.35
-.options method=gear reltol=1e-4 itl1=500
-"""
-
-PINS = """
-.include {root}/circuits/aaf.sp
-Vdd     vdda    0       DC {{vdd}}
-Vsrc    src     0       DC {{vcm}} AC 1
-Rsrc    src     in      500
-Ven     en_drv  0       {enable}
-Ren     en_drv  en      100
-Vcode0  c0_drv  0       DC 0
-Rcode0  c0_drv  code0   100
-Vcode1  c1_drv  0       DC 0
-Rcode1  c1_drv  code1   100
-Xdut    vdda 0 in out code0 code1 en aaf
-Cload   out     0       2p
-"""
-
-RESPONSE = """
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-foreach code 0 1 2 3
-  let level0 = 3.3 * (($code eq 1) or ($code eq 3))
-  let level1 = 3.3 * ($code ge 2)
-  alter vcode0 dc = $&level0
-  alter vcode1 dc = $&level1
-  op
-  ac dec 40 100k 200Meg
-  let gain = db(v(out) / v(in))
-  wrdata response_code{$code}.dat gain
-end
-.endc
-.end
-"""
-
-WAKEUP = """
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 2n 4u 0 10n
-let vout = v(out)
-let rdy = v(xdut.rdy)
-let idd = -i(vdd) * 1e6
-wrdata wakeup.dat vout rdy idd
-.endc
-.end
-"""
+RUNS = os.path.join(ROOT, "build", "characterise")
+DOC = os.path.join(ROOT, "doc")
+NOMINAL_MHZ = (2, 4, 8, 16)
 
 
-def simulate(folder, name, body):
-    deck = os.path.join(folder, name + ".sp")
-    with open(deck, "w") as handle:
-        handle.write(f"AAF datasheet run {name}\n" + MODELS + body)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=600)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        sys.stderr.write("\n".join(errors) + "\n")
-        raise SystemExit(f"plots: ngspice run {name} failed")
+class PlotError(Exception):
+    pass
 
 
-def table(path):
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or len(data) < 10:
-        raise SystemExit(f"plots: {path} is empty")
-    return data
+def commit(run):
+    path = os.path.join(RUNS, run + ".json")
+    if not os.path.isfile(path):
+        raise PlotError(f"run {run} has not been made; run make characterise")
+    with open(path) as handle:
+        return json.load(handle)["commit"]
+
+
+def table(run, bench, name, columns):
+    path = os.path.join(RUNS, run, "spec", bench, "tt", name)
+    if not os.path.isfile(path):
+        raise PlotError(f"{os.path.relpath(path, ROOT)} is missing; run make characterise")
+    with open(path) as handle:
+        header = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if len(data) < 10 or any(column not in header for column in columns):
+        raise PlotError(f"{path}: short, or without {', '.join(columns)}")
+    return {column: data[:, header.index(column)] for column in columns}
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(os.path.join(DOC, name))
+    plt.close(figure)
+
+
+# ---------------------------------------------------------------------------
+# curves
+# ---------------------------------------------------------------------------
+
+def response():
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for code, corner in enumerate(NOMINAL_MHZ):
+        data = table("response", "response", f"response_code{code}.dat",
+                     ["frequency", "gain"])
+        axes.semilogx(data["frequency"], data["gain"], label=f"code {code} ({corner} MHz)")
+    axes.set_xlim(1e4, 2e8)
+    axes.set_ylim(-50, 5)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain out/in (dB)")
+    axes.set_title(f"Response at tt, VDTA extracted (run response, {commit('response')})",
+                   fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, "response.png")
+
+
+def wakeup():
+    data = table("wakeup", "wakeup", "wakeup.dat", ["time", "vout", "rdy", "pc", "idd"])
+    time = data["time"] * 1e6
+    figure, axes = plt.subplots(2, 2, figsize=(7, 4.4), dpi=100, sharex="col",
+                                sharey="row")
+
+    # en rises at 1 us, and again at 11.7 us after 200 ns low
+    for column, (start, stop, title) in enumerate(((0.5, 3.0, "first wake-up"),
+                                                   (11.2, 13.7, "200 ns power-down, then wake-up"))):
+        inside = (time >= start) & (time <= stop)
+        top, bottom = axes[0][column], axes[1][column]
+        top.plot(time[inside], data["vout"][inside], label="out")
+        top.plot(time[inside], data["rdy"][inside], label="rdy")
+        top.plot(time[inside], data["pc"][inside], label="pc", linestyle="--")
+        top.set_title(title, fontsize=9)
+        bottom.plot(time[inside], data["idd"][inside] * 1e6)
+        bottom.set_xlabel("time (us)")
+        for axis in (top, bottom):
+            axis.grid(True, alpha=0.3)
+    axes[0][0].set_ylabel("V")
+    axes[1][0].set_ylabel("supply (uA)")
+    axes[0][1].legend(fontsize=8, loc="right")
+    figure.suptitle(f"Wake-up at tt, code 0, VDTA extracted (run wakeup, "
+                    f"{commit('wakeup')})", fontsize=9)
+    save(figure, "wakeup.png")
+
+
+def thd():
+    figures = datasheet.Figures(*datasheet.read_characterisation(datasheet.CHARACTERISATION))
+    points = datasheet.sweep_points(figures)
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for code, corner in enumerate(NOMINAL_MHZ):
+        fractions, values = zip(*points[code])
+        axes.plot(fractions, values, marker="o", label=f"code {code} ({corner} MHz)")
+    axes.set_xlabel("tone frequency / nominal corner")
+    axes.set_ylabel("THD (%)")
+    axes.set_title(f"THD at 200 mV peak, tt, VDTA extracted (runs sweep and "
+                   f"distortion, {commit('sweep')})", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, "thd.png")
 
 
 def main():
-    folder = tempfile.mkdtemp(prefix="aaf-plots-")
     try:
-        shutil.copy(os.path.join(KIT, ".spiceinit"), folder)
-        simulate(folder, "response", PINS.format(root=ROOT, enable="DC 3.3")
-                 + RESPONSE)
-        simulate(folder, "wakeup", PINS.format(
-            root=ROOT, enable="PULSE(0 3.3 0.5u 2n 2n 1 2)")
-            .replace("AC 1", "") + WAKEUP)
-
-        figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-        for code, corner in enumerate((2, 4, 8, 16)):
-            data = table(os.path.join(folder, f"response_code{code}.dat"))
-            axes.semilogx(data[:, 0], data[:, 1], label=f"code {code} ({corner} MHz)")
-        axes.set_ylim(-50, 5)
-        axes.set_xlabel("frequency (Hz)")
-        axes.set_ylabel("gain out/in (dB)")
-        axes.set_title("Response at typical, schematic")
-        axes.grid(True, which="both", alpha=0.3)
-        axes.legend(fontsize=8)
-        figure.tight_layout()
-        figure.savefig(os.path.join(ROOT, "doc", "response.png"))
-
-        data = table(os.path.join(folder, "wakeup.dat"))
-        figure, axes = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
-        axes[0].plot(data[:, 0] * 1e6, data[:, 1], label="out")
-        axes[0].plot(data[:, 0] * 1e6, data[:, 2], label="rdy")
-        axes[0].set_ylabel("V")
-        axes[0].legend(fontsize=8)
-        axes[0].set_title("Wake-up at typical, code 0, enable at 0.5 us")
-        axes[1].plot(data[:, 0] * 1e6, data[:, 3])
-        axes[1].set_ylabel("supply (uA)")
-        axes[1].set_xlabel("time (us)")
-        for axis in axes:
-            axis.grid(True, alpha=0.3)
-        figure.tight_layout()
-        figure.savefig(os.path.join(ROOT, "doc", "wakeup.png"))
-    finally:
-        shutil.rmtree(folder, ignore_errors=True)
+        response()
+        wakeup()
+        thd()
+    except (PlotError, datasheet.DatasheetError) as error:
+        raise SystemExit(f"plots: {error}")
 
 
 if __name__ == "__main__":
