@@ -68,7 +68,26 @@ module aaf_model #(
     .enb   (enb)
   );
 
-  always_comb units = 1 + (sw1 === 1'b1) + 2 * (sw2 === 1'b1) + 4 * (sw4 === 1'b1);
+  // The switches and precharge gates move one decoder delay after the RTL's
+  // outputs, taken from the transistors as precharge release less rdy.
+  logic sw1_gate, sw2_gate, sw4_gate, pc_gate;
+  real  decoder_delay;
+
+  initial begin
+    sw1_gate = 1'b1;
+    sw2_gate = 1'b1;
+    sw4_gate = 1'b1;
+    pc_gate  = 1'b1;
+  end
+
+  always @(sw1 or sw2 or sw4 or pc) begin
+    sw1_gate <= #(decoder_delay * 1e9) sw1;
+    sw2_gate <= #(decoder_delay * 1e9) sw2;
+    sw4_gate <= #(decoder_delay * 1e9) sw4;
+    pc_gate  <= #(decoder_delay * 1e9) pc;
+  end
+
+  always_comb units = 1 + (sw1_gate !== 1'b0) + 2 * (sw2_gate !== 1'b0) + 4 * (sw4_gate !== 1'b0);
 
   // The bias core starts from en alone; rdy follows after its start-up delay
   // if en has stayed high, and drops as soon as the clamps take the core down.
@@ -317,7 +336,7 @@ module aaf_model #(
     end
 
     // precharge: both filter nodes at the input, bias lines at rest
-    if (pc !== 1'b0) begin
+    if (pc_gate !== 1'b0) begin
       v[BP] = u;
       v[LP] = u;
       v[NB] = 0.0;
@@ -384,6 +403,7 @@ module aaf_model #(
     path = PARAMS;
     void'($value$plusargs("aaf_params=%s", path));
     if (path != "") read_params(path);
+    decoder_delay = (t_release > t_rdy) ? t_release - t_rdy : 0.0;
     bp = vcm;
     lp = vcm;
     set_units(8);
