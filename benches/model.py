@@ -108,6 +108,37 @@ def curvature(path):
     return a1, a2 / a1, a3 / a1
 
 
+WAKE_WINDOW = 2e-6
+WAKE_BAND = 2e-3
+
+
+def wake_time(path, vdd):
+    """From en rising to the later of rdy rising and the output's last entry
+    into 2 mV of its level at the end of a 2 us window; columns of wrdata:
+    time, out, time, rdy, time, en."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < 6 or data.shape[0] < 100 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds no usable wake-up")
+    time, out, rdy, en = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    rising = np.nonzero(en > vdd / 2)[0]
+    if rising.size == 0:
+        raise BenchError(f"{path}: en never rises")
+    start = time[rising[0]]
+    end = start + WAKE_WINDOW
+    if time[-1] < end:
+        raise BenchError(f"{path} ends before the wake-up window")
+    window = (time >= start) & (time <= end)
+    if np.any(en[window] < vdd / 2):
+        raise BenchError(f"{path}: en falls inside the wake-up window")
+    ready = np.nonzero(window & (rdy > vdd / 2))[0]
+    if ready.size == 0:
+        raise BenchError(f"{path}: rdy does not rise within the window")
+    final = np.interp(end, time, out)
+    outside = np.nonzero(window & (np.abs(out - final) > WAKE_BAND))[0]
+    settled = time[outside[-1] + 1] if outside.size else start
+    return max(settled, time[ready[0]]) - start
+
+
 def parameters(blocks, wake, fcs1, fcs2, vcm):
     """The model's parameter set from the block runs' values."""
     params = {"vcm": vcm}
@@ -124,10 +155,12 @@ def parameters(blocks, wake, fcs1, fcs2, vcm):
     params["a_buf"] = need(blocks, "a_buf")
     params["f_buf"] = need(blocks, "f_buf")
     params["vos_buf"] = need(blocks, "vos_buf_0")
-    for name in ("t_rdy", "t_release", "t_rdy_fall"):
+    for name in ("t_rdy", "t_release", "t_rdy_fall", "tau_core"):
         params[name] = need(wake, name)
         if not params[name] > 0:
             raise BenchError(f"{name} is {params[name]}")
+    for name in ("dnb_release", "dpb_release"):
+        params[name] = need(wake, name)
     for name in ("gm1", "gm2", "a_buf", "f_buf"):
         if not params[name] > 0:
             raise BenchError(f"{name} is {params[name]}, not positive")
@@ -209,6 +242,10 @@ def main():
         # model against transistors
         model = run_model(params_path, workdir)
         errors = errors_pct(model, logs["ac"])
+        wake_transistor = wake_time(os.path.join(workdir, "wake.dat"),
+                                    float(os.environ.get("SIGNOFF_VDD", "3.3")))
+        if "model_wake_us" not in model:
+            raise BenchError("the model printed no wake-up time")
     except (BenchError, OSError) as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1
@@ -217,6 +254,8 @@ def main():
         print(f"fc_model_code{code}_mhz = {model[f'model_fc_code{code}_hz'] / 1e6:.5g}")
         print(f"fc_transistor_code{code}_mhz = {logs['ac'][f'fc_code{code}_mhz']:.5g}")
         print(f"fc_err_code{code}_pct = {errors[code]:.4g}")
+    print(f"wake_model_us = {model['model_wake_us']:.4g}")
+    print(f"wake_transistor_us = {wake_transistor * 1e6:.4g}")
     return 0
 
 

@@ -50,10 +50,13 @@ SOURCE_TEXT = {
               "Real-number model in Icarus against the filter on transistors, "
               "with the VDTA extracted."),
     "logic": ("signoff/aaf.toml",
-              "Control RTL and the real-number model in Icarus, at typical only."),
+              "Control RTL and the real-number model in Icarus, with the model's "
+              "typical defaults; no process corner bears on it, so the rows sit "
+              "in the tt column."),
     "flow": ("signoff/aaf.toml",
              "Control logic through the stock OpenROAD flow on the kit's "
-             "core-voltage cells, at typical only."),
+             "core-voltage cells, timed at the slow (1.08 V, 125 C) and fast "
+             "(1.32 V, -40 C) libraries; the rows sit in the tt column."),
 }
 
 
@@ -534,6 +537,32 @@ def read_records(path):
     return match[1], records
 
 
+def model_wake(values_path):
+    """{corner: (model_us, transistor_us)} from the model bench's logs of a
+    sign-off run, kept beside its values.csv."""
+    found = {}
+    for corner in CORNERS:
+        log = os.path.join(os.path.dirname(values_path), "model", corner, "command.log")
+        if not os.path.isfile(log):
+            raise DatasheetError(f"{log}: no such file")
+        with open(log) as handle:
+            text = handle.read()
+        pair = []
+        for name in ("wake_model_us", "wake_transistor_us"):
+            match = re.findall(rf"^{name} = (\S+)$", text, re.M)
+            if len(match) != 1:
+                raise DatasheetError(f"{log}: no single {name}")
+            pair.append(number(match[0], log))
+        found[corner] = tuple(pair)
+    return found
+
+
+def model_wake_block(wake):
+    body = [[source] + [f"{wake[corner][index]:.3g}" for corner in CORNERS]
+            for index, source in enumerate(("model", "transistors"))]
+    return table(["Wake-up (us)", *CORNERS], body)
+
+
 def records_block(commit, records, figures):
     """Model THD at 200 mV beside the transistors', and the code walk."""
     model = {}
@@ -606,6 +635,7 @@ def build(commit, paths, characterisation, pending_path, records_path=RECORDS):
         blocks["rows"] = rows_block(rows, values, pending)
         blocks["project-rows"] = project_rows_block(rows, values, pending)
         blocks["noise-soa"] = noise_soa_block(rows, values, pending)
+        blocks["model-wake"] = model_wake_block(model_wake(paths["aaf"]))
     return blocks
 
 

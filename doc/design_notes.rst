@@ -557,6 +557,28 @@ reset test, Icarus 13 reports a variable bit-select as unknown under
 ``$isunknown`` even when it is known, so each output bit is copied out and
 compared with 0 and 1.
 
+1.32 Model wake-up a third short of the transistors'
+---------------------------------------------------
+
+With the bias lines released at rest, the model settled into the 2 mV band
+0.44 us after en at typical against 0.68 us on the transistors, and 25 to
+44 % short at the five corners (a reading of the change, its own testbench).
+At the precharge release the core is still starting: nb is 33 mV below and
+pb 26 mV above their final levels at typical, and both recover with a time
+constant of 104 ns, which the filter's output follows. The model bench now
+reads both steps and the time constant from its enable transient, and the
+model holds the bias lines on that recovery for ten time constants after
+the release. Its wake-up is 0.575 to 0.92 us against 0.567 to 0.902 us on
+the transistors over the five corners (``signoff sim signoff/aaf.toml
+model``, figures wake_model_us and wake_transistor_us).
+
+The same reading found rdy rising 27 ns after the last edge of an enable
+glitch, because the forked waits of every edge shared one static variable.
+Each edge now has a numbered wait, and the logic testbench checks the bias
+delay after a glitch and after a 200 ns power-down pulse. Three wrong models
+(rdy at once, rdy held through the pulse, the edge check removed) are kept
+in tests/test_logic.py as cases that the testbench must fail.
+
 2 Crossings
 ===========
 

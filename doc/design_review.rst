@@ -18,7 +18,7 @@ design. Findings R17 to R25 came from a review of the first cut on
 transistors, and R26 to R31 from the review of the second plan. Findings R32
 to R37 came from a reading of the degenerated VDTA and its cascoded core,
 with the specification, by a helper who had no part in that change, backed by
-its own runs on the schematic. R38 came from building the real-number model.
+its own runs on the schematic. R38 came from building the real-number model, and R39 to R46 from a reading of the model, logic, flow and datasheet, with the specification, by a helper who had no part in them.
 A run that is named but not yet built is stated as such, and its item is
 listed in ``signoff/pending``.
 
@@ -343,6 +343,69 @@ The table below lists each finding with its failing case.
        needs a re-trim of both banks and slows the wake-up.
      - Rows ``model_code0`` to ``model_code3`` at every corner; open item
        ``budget-per-code``.
+   * - R39
+     - An enable glitch (high 100 ns, low 150 ns, high) let the model's rdy
+       rise 27 ns after the last edge, because the forked waits shared one
+       variable.
+     - major
+     - Each edge of en has its own numbered wait (design notes 1.32).
+     - ``tests/test_logic.py``: the testbench fails the model with the edge
+       check removed; the glitch is a check of the testbench.
+   * - R40
+     - The logic testbench passed a model that holds rdy through a 200 ns
+       power-down pulse, and one with no bias delay after a glitch.
+     - major
+     - rdy must fall within 100 ns of en and rise at least 100 ns after the
+       last rise, checked after the pulse and after a glitch.
+     - ``tests/test_logic.py``, three wrong models.
+   * - R41
+     - The model's wake-up was 25 to 44 % shorter than the transistors',
+       because it released the filter with the bias already settled.
+     - major
+     - The bias lines follow the core's measured recovery after the release
+       (design notes 1.32).
+     - Bench ``model``: wake_model_us beside wake_transistor_us at every
+       corner. No row bounds their difference.
+   * - R42
+     - With the buffer's tail at a fifth (fault ``buffer_tail``), the
+       model's one-pole buffer puts code 3's corner 4.4 % below the
+       transistors' at typical; unpatched, the worst is -2.43 % at fast and
+       hot, 0.6 % inside the row.
+     - minor
+     - None kept. The output held as a fifth node read +2.7 % at code 3 at
+       typical, worse than the pole, and the pole matches the buffer's gain
+       at 16 MHz within 1.2 degrees, so the cause was not found.
+     - Rows ``model_code0`` to ``model_code3``.
+   * - R43
+     - Fault ``buffer_tail`` is caught by row ``buffer_ugb``, a transistor
+       row, so no model row shows the model's buffer pole moving.
+     - minor
+     - None. The patched circuit also fails ``model_code3`` (R42), which is
+       not counted as a catch. A fault on FCS1's tails would move the model's
+       corner out of its window, but the FCS is drawn, and that patch would
+       have to change the layout script as well.
+     - Fault ``buffer_tail``.
+   * - R44
+     - The flow's report took any path count above zero, so an SDC that left
+       six outputs unconstrained would pass.
+     - minor
+     - One setup and one hold path to each of the seven outputs is required.
+     - ``tests/test_flow.py``.
+   * - R45
+     - The model's distortion comes from the FCS transfer alone and reads
+       0.01 % at a tenth of the corner against 0.08 % on the transistors.
+     - minor
+     - None; the datasheet gives both side by side and says so.
+     - ``make records``, datasheet section 10.1.
+   * - R46
+     - records.py took the parameter file even when the model bench had
+       failed, and characterise.py keeps each run's exit status without
+       reading it.
+     - minor
+     - records.py stops unless the model bench ran and printed every code.
+       characterise.py is unchanged: it takes the figures of each run and
+       fails on a missing one, and a missed row there is not an error.
+     - ``make records``, ``make characterise``.
    * - B1
      - The whole filter's ratios came to 1.94, 1.90 and 1.83 at typical,
        because the filter nodes carry about 0.27 pF of VDTA and buffer

@@ -18,6 +18,8 @@ DESIGN = os.path.join("ihp-sg13g2", "aaf_ctrl", "base")
 
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 MARKER = re.compile(r"^\s*violation type:", re.MULTILINE)
+# one path to each output: sw1 sw2 sw4 pc pcb ena enb
+ENDPOINTS = 7
 TIMING = re.compile(r"^(paths|slack)_(max|min) = (\S+)$", re.MULTILINE)
 DERATE = re.compile(r"^set_timing_derate\b(.*)$", re.MULTILINE)
 
@@ -65,6 +67,9 @@ def corner_slack(log):
             raise FlowError(f"no count of timed {check} paths")
         if int(paths) == 0:
             raise FlowError(f"no {check} path is timed")
+        if int(paths) != ENDPOINTS:
+            raise FlowError(f"{paths} {check} paths timed, one to each of the "
+                            f"{ENDPOINTS} outputs expected")
         try:
             value = float(found[("slack", check)])
         except (KeyError, ValueError):

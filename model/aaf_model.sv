@@ -46,6 +46,9 @@ module aaf_model #(
   real t_rdy      = 0.28e-6;    // en rise to rdy
   real t_release  = 0.28e-6;    // en rise to precharge release
   real t_rdy_fall = 1.5e-9;     // en fall to rdy fall
+  real dnb_release = 0.0;       // bias lines' distance from their final level
+  real dpb_release = 0.0;       // when the precharge opens
+  real tau_core   = 100e-9;     // and the core's recovery from it
 
   //----------------------------------------------------------------------------
   // control
@@ -90,28 +93,30 @@ module aaf_model #(
   always_comb units = 1 + (sw1_gate !== 1'b0) + 2 * (sw2_gate !== 1'b0) + 4 * (sw4_gate !== 1'b0);
 
   // The bias core starts from en alone; rdy follows after its start-up delay
-  // if en has stayed high, and drops as soon as the clamps take the core down.
-  realtime en_changed;
+  // if en has not moved since, and drops as soon as the clamps take the core
+  // down. Each edge of en gets its own numbered wait, so a short pulse
+  // restarts the delay.
+  integer en_edges;
 
   initial begin
     rdy = 1'b0;
-    en_changed = 0;
+    en_edges = 0;
   end
 
+  task automatic settle(input integer count);
+    if (en === 1'b1) begin
+      #(t_rdy * 1e9);
+      if (en === 1'b1 && en_edges == count) rdy = 1'b1;
+    end else begin
+      #(t_rdy_fall * 1e9);
+      if (en !== 1'b1 && en_edges == count) rdy = 1'b0;
+    end
+  endtask
+
   always @(en) begin
-    en_changed = $realtime;
+    en_edges = en_edges + 1;
     fork
-      begin : settle
-        realtime since;
-        since = en_changed;
-        if (en === 1'b1) begin
-          #(t_rdy * 1e9);
-          if (en === 1'b1 && en_changed == since) rdy = 1'b1;
-        end else begin
-          #(t_rdy_fall * 1e9);
-          if (en !== 1'b1) rdy = 1'b0;
-        end
-      end
+      settle(en_edges);
     join_none
   end
 
@@ -173,6 +178,9 @@ module aaf_model #(
         else if (name == "t_rdy") t_rdy = value;
         else if (name == "t_release") t_release = value;
         else if (name == "t_rdy_fall") t_rdy_fall = value;
+        else if (name == "dnb_release") dnb_release = value;
+        else if (name == "dpb_release") dpb_release = value;
+        else if (name == "tau_core") tau_core = value;
         else $fatal(1, "aaf_model: unknown parameter %s", name);
       end
     end
@@ -324,8 +332,14 @@ module aaf_model #(
   real bp, lp;
 
 
+  // The core is still settling when the precharge opens, so for ten of its
+  // time constants the bias lines follow its recovery rather than their own
+  // node equations.
+  realtime released_at;
+  logic    precharged = 1'b1;
+
   task automatic advance(input real h);
-    real u, target, tau;
+    real u, target, tau, recovery;
 
     // A code change moves the bank's bottom plates, not its top, so the
     // node voltages carry over into the new charge.
@@ -342,7 +356,15 @@ module aaf_model #(
       v[NB] = 0.0;
       v[PB] = 0.0;
       charges(u);
+      precharged = 1'b1;
     end else begin
+      if (precharged) begin
+        precharged  = 1'b0;
+        released_at = $realtime;
+        v[NB] = dnb_release;
+        v[PB] = dpb_release;
+        charges(u);
+      end
       for (int i = 0; i < NODES; i++) s[i] = q[i];
       voltages(u);
       currents(u);
@@ -373,6 +395,12 @@ module aaf_model #(
       for (int i = 0; i < NODES; i++) begin
         v[i] = x[i];
         if (v[i] > 5.0 || v[i] < -5.0) $fatal(1, "aaf_model: node %0d ran away at %0t", i, $time);
+      end
+      if ($realtime - released_at < 10.0 * tau_core * 1e9) begin
+        recovery = $exp(-($realtime - released_at) * 1e-9 / tau_core);
+        v[NB] = dnb_release * recovery;
+        v[PB] = dpb_release * recovery;
+        charges(u);
       end
     end
 

@@ -8,6 +8,11 @@ module corner_tb;
   localparam real PI        = 3.141592653589793;
   localparam real AMPLITUDE = 1e-3;
   localparam int  SAMPLES   = 100;
+  localparam int  WAKE_SAMPLES = 2000;
+
+  real wake_trace [WAKE_SAMPLES];
+  real ready_ns = -1.0;
+  real settled_ns;
 
   real  vin;
   real  vout;
@@ -57,7 +62,20 @@ module corner_tb;
     #100;
     vin = dut.vcm;
     en  = 1'b1;
-    #(dut.t_rdy * 1e9 + 100);
+
+    // wake-up at code 0: from en to the later of rdy and the output's last
+    // entry into 2 mV of its level at the end of a 2 us window
+    for (int n = 0; n < WAKE_SAMPLES; n++) begin
+      #1;
+      wake_trace[n] = vout;
+      if (dut.rdy === 1'b1 && ready_ns < 0.0) ready_ns = n + 1.0;
+    end
+    settled_ns = 0.0;
+    for (int n = 0; n < WAKE_SAMPLES; n++)
+      if (wake_trace[n] > wake_trace[WAKE_SAMPLES-1] + 2e-3 ||
+          wake_trace[n] < wake_trace[WAKE_SAMPLES-1] - 2e-3) settled_ns = n + 2.0;
+    if (ready_ns < 0.0) $fatal(1, "corner_tb: rdy did not rise within the wake-up window");
+    $display("model_wake_us = %.5g", ((settled_ns > ready_ns) ? settled_ns : ready_ns) / 1000.0);
 
     for (int code = 0; code < 4; code++) begin
       code0   = code[0];

@@ -43,6 +43,8 @@ def model_parameters():
         sys.exit("records: the model bench wrote no parameters:\n" + run.stdout + run.stderr)
     figures = dict(VALUE.findall(open(os.path.join(out, "spec", "model", "tt",
                                                    "command.log")).read()))
+    if run.returncode != 0 or any(f"fc_err_code{code}_pct" not in figures for code in range(4)):
+        sys.exit("records: the model bench failed at typical:\n" + run.stdout + run.stderr)
     return params, figures
 
 

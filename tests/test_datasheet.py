@@ -212,10 +212,21 @@ def test_missing_characterisation_fails(tmp_path):
 # whole datasheet
 # ---------------------------------------------------------------------------
 
+def model_logs(folder):
+    """values.csv with the model bench's logs beside it, as a run leaves them."""
+    shutil.copy(AAF, folder / "values.csv")
+    for corner in datasheet.CORNERS:
+        (folder / "model" / corner).mkdir(parents=True)
+        (folder / "model" / corner / "command.log").write_text(
+            "wake_model_us = 0.69\nwake_transistor_us = 0.68\n")
+    return str(folder / "values.csv")
+
+
 def test_datasheet_written_between_markers(tmp_path):
     sheet = tmp_path / "datasheet.rst"
     shutil.copy(datasheet.DATASHEET, sheet)
-    datasheet.main(["abcdef1", "--aaf", AAF, "--vdta", VDTA, "--pending", PENDING,
+    aaf = model_logs(tmp_path)
+    datasheet.main(["abcdef1", "--aaf", aaf, "--vdta", VDTA, "--pending", PENDING,
                     "--characterisation", characterisation_file(tmp_path),
                     "--datasheet", str(sheet)])
     text = sheet.read_text()
@@ -278,3 +289,19 @@ def test_records_garbled_or_missing(tmp_path):
         datasheet.read_records(records_file(tmp_path, walk="walk,,,0.1,,,0,maybe\n"))
     with pytest.raises(DatasheetError):
         datasheet.read_records(str(tmp_path / "none.csv"))
+
+
+def test_model_wake_known_answer_and_missing(tmp_path):
+    values = tmp_path / "values.csv"
+    for index, corner in enumerate(datasheet.CORNERS):
+        folder = tmp_path / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(
+            f"fc_err_code0_pct = 1\nwake_model_us = {0.5 + index / 10:g}\n"
+            f"wake_transistor_us = {0.6 + index / 10:g}\n")
+    wake = datasheet.model_wake(str(values))
+    assert wake["tt"] == (0.5, 0.6)
+    assert wake["fast_cold"] == (0.9, 1.0)
+    (tmp_path / "model" / "slow_hot" / "command.log").write_text("wake_model_us = x\n")
+    with pytest.raises(DatasheetError):
+        datasheet.model_wake(str(values))

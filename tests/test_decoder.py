@@ -18,9 +18,6 @@ SAMPLE_NS = 90
 OUTPUTS = ["sw1", "sw2", "sw4", "pc", "pcb", "ena", "enb"]
 INPUTS = ["code1", "code0", "en", "rdy"]
 
-pytestmark = pytest.mark.skipif(
-    not (shutil.which("ngspice") and shutil.which("iverilog")),
-    reason="needs ngspice and iverilog")
 
 
 def vectors():

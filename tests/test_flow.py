@@ -82,6 +82,8 @@ def test_negative_slack_keeps_sign():
     "",
     "paths_max = 7\nslack_max = 3.3\npaths_min = 7\n",
     "paths_max = 0\npaths_min = 0\n",
+    "paths_max = 1\nslack_max = 3.3\npaths_min = 1\nslack_min = 0.2\n",
+    "paths_max = 7\nslack_max = 3.3\npaths_min = 6\nslack_min = 0.2\n",
     "paths_max = 7\nslack_max = 3.3\npaths_min = 0\nslack_min = 0.2\n",
     "paths_max = 7\nslack_max = INF\npaths_min = 7\nslack_min = 0.2\n",
     "paths_max = 7\nslack_max = nan\npaths_min = 7\nslack_min = 0.2\n",

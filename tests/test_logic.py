@@ -9,6 +9,7 @@ import pytest
 
 HERE = os.path.dirname(__file__)
 CASES = os.path.join(HERE, "cases")
+ROOT = os.path.abspath(os.path.join(HERE, ".."))
 sys.path.insert(0, os.path.join(HERE, "..", "benches", "logic"))
 
 import logic  # noqa: E402
@@ -87,9 +88,33 @@ def test_missing_model_prints_nothing(tmp_path, capsys):
     assert capsys.readouterr().out == ""
 
 
-@pytest.mark.skipif(not shutil.which("iverilog"), reason="needs iverilog")
 def test_compile_error_prints_nothing(tmp_path, capsys):
     broken = os.path.join(CASES, "broken_ctrl.sv")
     assert logic.main(["--rtl", broken, "--model", broken,
                        "--work", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+# ---------------------------------------------------------------------------
+# wrong models the bench must fail
+# ---------------------------------------------------------------------------
+
+MODEL = os.path.join(ROOT, "model", "aaf_model.sv")
+
+
+@pytest.mark.parametrize("old, new", [
+    # rdy at once, no bias delay
+    ("#(t_rdy * 1e9);", "#1;"),
+    # rdy held through a 200 ns power-down pulse
+    ("real t_rdy_fall = 1.5e-9;", "real t_rdy_fall = 300e-9;"),
+    # a wait from an earlier enable edge sets rdy after a glitch
+    ("if (en === 1'b1 && en_edges == count) rdy = 1'b1;", "if (en === 1'b1) rdy = 1'b1;"),
+])
+def test_wrong_model_fails(tmp_path, capsys, old, new):
+    text = open(MODEL).read()
+    assert text.count(old) == 1
+    wrong = tmp_path / "aaf_model.sv"
+    wrong.write_text(text.replace(old, new))
+    assert logic.main(["--model", str(wrong), "--work", str(tmp_path / "work")]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(figures["failures"]) > 0

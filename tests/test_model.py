@@ -108,7 +108,8 @@ def block_values():
     return found
 
 
-WAKE = {"t_rdy": 3e-7, "t_release": 3e-7, "t_rdy_fall": 1e-9}
+WAKE = {"t_rdy": 3e-7, "t_release": 3e-7, "t_rdy_fall": 1e-9, "tau_core": 1e-7,
+        "dnb_release": -0.03, "dpb_release": 0.03}
 
 
 def test_parameters_complete():
@@ -180,9 +181,53 @@ def test_model_corner_known_answer(tmp_path):
     for code in range(4):
         assert found[f"model_fc_code{code}_hz"] == pytest.approx(expected * (1 << code), rel=0.01)
         assert found[f"model_dc_gain_code{code}"] == pytest.approx(1.0, rel=1e-3)
+    # rdy comes 0.3 us after en, and the output settles after it
+    assert 0.3 <= found["model_wake_us"] < 1.0
 
 
 def test_model_refuses_garbled_parameters(tmp_path):
     (tmp_path / "params.txt").write_text("gm1 0.0001\nnot_a_parameter 3\n")
     with pytest.raises(model.BenchError):
         model.run_model(str(tmp_path / "params.txt"), str(tmp_path))
+
+
+# ---------------------------------------------------------------------------
+# transistor wake-up
+# ---------------------------------------------------------------------------
+
+def wake_file(tmp_path, settle, rdy_at=0.3e-6, en_fall=None, end=2.7e-6):
+    """en rises at 0.2 us; out steps to 1.35 V at 0.2 us + settle, with a
+    decaying 20 mV tail entering the 2 mV band 0.1 us later."""
+    time = np.arange(0.0, end, 1e-9)
+    en = np.where(time >= 0.2e-6, 3.3, 0.0)
+    if en_fall is not None:
+        en[time >= en_fall] = 0.0
+    rdy = np.where(time >= rdy_at, 3.3, 0.0)
+    t0 = 0.2e-6 + settle
+    out = np.where(time < t0, 0.0, 1.35 + 0.02 * np.exp(-(time - t0) / (0.1e-6 / math.log(10))))
+    path = tmp_path / "wake.dat"
+    np.savetxt(path, np.column_stack([time, out, time, rdy, time, en]))
+    return str(path)
+
+
+@pytest.mark.parametrize("settle", [0.2e-6, 0.4e-6])
+def test_wake_time_known_answer(tmp_path, settle):
+    assert model.wake_time(wake_file(tmp_path, settle), 3.3) == pytest.approx(settle + 0.1e-6, abs=3e-9)
+
+
+def test_wake_time_waits_for_rdy(tmp_path):
+    found = model.wake_time(wake_file(tmp_path, 0.05e-6, rdy_at=0.9e-6), 3.3)
+    assert found == pytest.approx(0.7e-6, abs=3e-9)
+
+
+def test_wake_time_refuses_bad_records(tmp_path):
+    with pytest.raises(model.BenchError):
+        model.wake_time(wake_file(tmp_path, 0.2e-6, en_fall=1.5e-6), 3.3)
+    with pytest.raises(model.BenchError):
+        model.wake_time(wake_file(tmp_path, 0.2e-6, rdy_at=5e-6), 3.3)
+    with pytest.raises(model.BenchError):
+        model.wake_time(wake_file(tmp_path, 0.2e-6, end=1e-6), 3.3)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0 1 2\n" * 200)
+    with pytest.raises(model.BenchError):
+        model.wake_time(str(garbled), 3.3)

@@ -12,7 +12,7 @@ module logic_tb;
   localparam real SWITCH_NS   = 20.0;     // code-to-switch budget
   localparam real WAKE_MIN_NS = 100.0;    // rdy at once means no bias delay
   localparam real WAKE_MAX_NS = 2000.0;   // wake-up row
-  localparam real OFF_MAX_NS  = 1000.0;
+  localparam real OFF_MAX_NS  = 100.0;    // a 200 ns power-down pulse resets the core
   localparam real SETTLE_NS   = 3000.0;
   localparam real OUTPUT_V    = 30e-3;    // wake-up bench's band about the input
   localparam real NODE_V      = 1e-3;
@@ -207,9 +207,23 @@ module logic_tb;
     check_off("200 ns power-down pulse");
     model_en = 1'b1;
     wait_level(1'b1, WAKE_MAX_NS, waited_ns);
+    check(waited_ns >= WAKE_MIN_NS,
+          $sformatf("rdy %.0f ns after the pulse, want at least %.0f ns", waited_ns, WAKE_MIN_NS));
     #(SWITCH_NS);
     check_running(walk[3], "wake-up after the pulse");
     sleep("after the pulse");
+
+    // An enable glitch restarts the bias delay from the last rise.
+    model_en = 1'b1;
+    #100;
+    model_en = 1'b0;
+    #150;
+    model_en = 1'b1;
+    wait_level(1'b1, WAKE_MAX_NS, waited_ns);
+    check(waited_ns >= WAKE_MIN_NS,
+          $sformatf("rdy %.0f ns after an enable glitch, want at least %.0f ns",
+                    waited_ns, WAKE_MIN_NS));
+    sleep("after the glitch");
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
