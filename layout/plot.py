@@ -10,7 +10,7 @@ LAYOUT  = os.path.join(ROOT, "build", "gds", "vdta.gds")
 PICTURE = os.path.join(ROOT, "doc", "layout.png")
 COLOURS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout",
                        "tech", "sg13g2.lyp")
-WIDTH   = 900
+WIDTH   = 600
 
 # markers and text that only clutter a small picture
 HIDDEN = {(51, 0), (52, 0), (63, 0), (40, 0), (128, 0), (111, 0), (44, 0), (14, 0), (7, 0)}
