@@ -22,8 +22,12 @@ NODES = ("bp", "lp", "nb", "pb")
 COLUMNS = NODES + ("in",)
 CODES = range(4)
 SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|"
-                         r"Timestep too small|no such vector|interrupted due to error",
+                         r"Timestep too small|no such vector|interrupted due to error|"
+                         r"^\s*meas\w*\s.*failed|^\s*\S+\s+failed!",
                          re.M)
+# files the decks write, removed first so that a deck that stops early
+# leaves nothing to be read in their place
+OUTPUTS = ("fcs1.dat", "fcs2.dat", "wake.dat", "aaf_params.txt", "corner_tb.log")
 VALUE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -110,12 +114,14 @@ def curvature(path):
 
 WAKE_WINDOW = 2e-6
 WAKE_BAND = 2e-3
+WAKE_ALIVE = 30e-3
 
 
-def wake_time(path, vdd):
+def wake_time(path, vdd, vin):
     """From en rising to the later of rdy rising and the output's last entry
     into 2 mV of its level at the end of a 2 us window; columns of wrdata:
-    time, out, time, rdy, time, en."""
+    time, out, time, rdy, time, en. A filter whose output does not end within
+    30 mV of the DC input has not woken, and gives no time."""
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] < 6 or data.shape[0] < 100 or not np.all(np.isfinite(data)):
         raise BenchError(f"{path} holds no usable wake-up")
@@ -134,6 +140,8 @@ def wake_time(path, vdd):
     if ready.size == 0:
         raise BenchError(f"{path}: rdy does not rise within the window")
     final = np.interp(end, time, out)
+    if abs(final - vin) > WAKE_ALIVE:
+        raise BenchError(f"{path}: the output ends {final:.3f} V, not at the input's {vin:.3f} V")
     outside = np.nonzero(window & (np.abs(out - final) > WAKE_BAND))[0]
     settled = time[outside[-1] + 1] if outside.size else start
     return max(settled, time[ready[0]]) - start
@@ -221,6 +229,10 @@ def main():
         with open(os.path.join(ROOT, "circuits", "aaf.sp")) as handle:
             top = top_level(handle.read(), netlist_text)
 
+        for name in OUTPUTS:
+            if os.path.exists(os.path.join(workdir, name)):
+                os.remove(os.path.join(workdir, name))
+
         # block runs
         logs = {}
         for name, source in (("blocks", "benches/model/blocks.sp"),
@@ -243,7 +255,7 @@ def main():
         model = run_model(params_path, workdir)
         errors = errors_pct(model, logs["ac"])
         wake_transistor = wake_time(os.path.join(workdir, "wake.dat"),
-                                    float(os.environ.get("SIGNOFF_VDD", "3.3")))
+                                    float(os.environ.get("SIGNOFF_VDD", "3.3")), vcm)
         if "model_wake_us" not in model:
             raise BenchError("the model printed no wake-up time")
     except (BenchError, OSError) as failure:

@@ -18,7 +18,7 @@ design. Findings R17 to R25 came from a review of the first cut on
 transistors, and R26 to R31 from the review of the second plan. Findings R32
 to R37 came from a reading of the degenerated VDTA and its cascoded core,
 with the specification, by a helper who had no part in that change, backed by
-its own runs on the schematic. R38 came from building the real-number model, and R39 to R46 from a reading of the model, logic, flow and datasheet, with the specification, by a helper who had no part in them.
+its own runs on the schematic. R38 came from building the real-number model, and R39 to R46 from a reading of the model, logic, flow and datasheet, with the specification, by a helper who had no part in them. R47 came from a last reading of the same change.
 A run that is named but not yet built is stated as such, and its item is
 listed in ``signoff/pending``.
 
@@ -406,6 +406,16 @@ The table below lists each finding with its failing case.
        characterise.py is unchanged: it takes the figures of each run and
        fails on a missing one, and a missed row there is not an error.
      - ``make records``, ``make characterise``.
+   * - R47
+     - The model bench's wake-up times gave a figure for an output that
+       never rose (dead buffer, out held at 0 V), a failed measure printed
+       no error line, and a deck that stopped before its wrdata left an
+       earlier run's file to be read.
+     - minor
+     - Both wake-up times need the output to end within 30 mV of the DC
+       input, a failed measure is an error, and the decks' output files are
+       removed before each run.
+     - ``tests/test_model.py``.
    * - B1
      - The whole filter's ratios came to 1.94, 1.90 and 1.83 at typical,
        because the filter nodes carry about 0.27 pF of VDTA and buffer

@@ -75,6 +75,8 @@ module corner_tb;
       if (wake_trace[n] > wake_trace[WAKE_SAMPLES-1] + 2e-3 ||
           wake_trace[n] < wake_trace[WAKE_SAMPLES-1] - 2e-3) settled_ns = n + 2.0;
     if (ready_ns < 0.0) $fatal(1, "corner_tb: rdy did not rise within the wake-up window");
+    if (wake_trace[WAKE_SAMPLES-1] > dut.vcm + 30e-3 || wake_trace[WAKE_SAMPLES-1] < dut.vcm - 30e-3)
+      $fatal(1, "corner_tb: the output ends at %g V, not at the input", wake_trace[WAKE_SAMPLES-1]);
     $display("model_wake_us = %.5g", ((settled_ns > ready_ns) ? settled_ns : ready_ns) / 1000.0);
 
     for (int code = 0; code < 4; code++) begin

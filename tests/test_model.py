@@ -212,22 +212,34 @@ def wake_file(tmp_path, settle, rdy_at=0.3e-6, en_fall=None, end=2.7e-6):
 
 @pytest.mark.parametrize("settle", [0.2e-6, 0.4e-6])
 def test_wake_time_known_answer(tmp_path, settle):
-    assert model.wake_time(wake_file(tmp_path, settle), 3.3) == pytest.approx(settle + 0.1e-6, abs=3e-9)
+    assert model.wake_time(wake_file(tmp_path, settle), 3.3, 1.35) == pytest.approx(settle + 0.1e-6, abs=3e-9)
 
 
 def test_wake_time_waits_for_rdy(tmp_path):
-    found = model.wake_time(wake_file(tmp_path, 0.05e-6, rdy_at=0.9e-6), 3.3)
+    found = model.wake_time(wake_file(tmp_path, 0.05e-6, rdy_at=0.9e-6), 3.3, 1.35)
     assert found == pytest.approx(0.7e-6, abs=3e-9)
 
 
 def test_wake_time_refuses_bad_records(tmp_path):
     with pytest.raises(model.BenchError):
-        model.wake_time(wake_file(tmp_path, 0.2e-6, en_fall=1.5e-6), 3.3)
+        model.wake_time(wake_file(tmp_path, 0.2e-6, en_fall=1.5e-6), 3.3, 1.35)
     with pytest.raises(model.BenchError):
-        model.wake_time(wake_file(tmp_path, 0.2e-6, rdy_at=5e-6), 3.3)
+        model.wake_time(wake_file(tmp_path, 0.2e-6, rdy_at=5e-6), 3.3, 1.35)
     with pytest.raises(model.BenchError):
-        model.wake_time(wake_file(tmp_path, 0.2e-6, end=1e-6), 3.3)
+        model.wake_time(wake_file(tmp_path, 0.2e-6, end=1e-6), 3.3, 1.35)
     garbled = tmp_path / "garbled.dat"
     garbled.write_text("0 1 2\n" * 200)
     with pytest.raises(model.BenchError):
-        model.wake_time(str(garbled), 3.3)
+        model.wake_time(str(garbled), 3.3, 1.35)
+
+
+def test_wake_time_refuses_a_dead_output(tmp_path):
+    # the output settles, but 0.1 V away from the input: not awake
+    with pytest.raises(model.BenchError):
+        model.wake_time(wake_file(tmp_path, 0.2e-6), 3.3, 1.25)
+
+
+def test_failed_measure_is_an_error():
+    assert model.SPICE_ERROR.search("meas tran t_core_e when v(xdut.nb)=0.6 failed!\n")
+    assert model.SPICE_ERROR.search("t_core_e failed!\n")
+    assert not model.SPICE_ERROR.search("t_core_e            =  5.83e-07\n")
