@@ -16,10 +16,10 @@ Venb    enb     0       DC 0
 Vinp    inp_drv 0       DC {vcm}
 Rinp    inp_drv inp     500
 Vnode   node    0       DC {vcm}
-Xbias   vdda 0 ena enb pb nb vcn rdy bias
+Xbias   vdda 0 ena enb pb nb vcn vcnt vcp nbuf rdy bias
 * the VDTA holds the constant-gm core and loads nb as in the filter
-Xvdta   vdda 0 node node node node node node pb nb vcn vdta
-Xbuffer vdda 0 inp inn out nb enb buffer
+Xvdta   vdda 0 node node node node node node pb nb vcn vcnt vcp vdta
+Xbuffer vdda 0 inp inn out nbuf enb buffer
 Lloop   out     inn     1G
 Cinject inject  inn     1
 Vtest   inject  0       DC 0 AC 1

@@ -16,8 +16,8 @@ Venb    enb     0       DC 0
 Vin     in      0       DC {vcm} AC 1
 Vbp     bp      0       DC {vcm} AC 0
 Vlp     lp      0       DC {vcm} AC 0
-Xbias   vdda 0 ena enb pb nb vcn rdy bias
-Xvdta   vdda 0 in lp bp lp lp bp pb nb vcn vdta
+Xbias   vdda 0 ena enb pb nb vcn vcnt vcp nbuf rdy bias
+Xvdta   vdda 0 in lp bp lp lp bp pb nb vcn vcnt vcp vdta
 
 * one finger of the nb reference, copied at its own drain voltage, reads the
 * unit current without probing a device that extraction renames

@@ -36,15 +36,9 @@ meas tran spread pp idd from=4u to=5u
 let last = length(time) - 1
 let parked = (v(out)[last] lt 0.05) and (v(xdut.pc)[last] gt vdd / 2) and (v(xdut.rdy)[last] lt vdd / 2)
 
-* A leakage current flows out of the supply. One that reads more negative
-* than its own spread over the window and the solver's 1 pA tolerance has its
-* sign reversed, so its size is printed instead, for the row to judge.
-let least = -(spread + 1e-12)
+* The current is printed with its simulated sign. A negative reading is a
+* bench or circuit fault, and the row does not take it as met.
 if parked and (spread ge 0)
-  if current lt least
-    echo "pd: the supply current reads $&current A, the wrong way round"
-    let current = abs(current)
-  end
   let current_ua = current * 1e6
   echo "ipd_ua = $&current_ua"
 else

@@ -13,19 +13,19 @@
 * control and bias
 *------------------------------------------------------------------------------
 xdecoder vdda vssa code0 code1 en rdy sw1 sw2 sw4 pc pcb ena enb decoder
-xbias    vdda vssa ena enb pb nb vcn rdy bias
+xbias    vdda vssa ena enb pb nb vcn vcnt vcp nbuf rdy bias
 
 *------------------------------------------------------------------------------
 * biquad core
 *------------------------------------------------------------------------------
-xvdta    vdda vssa in lp bp lp lp bp pb nb vcn vdta
+xvdta    vdda vssa in lp bp lp lp bp pb nb vcn vcnt vcp vdta
 xbank2   bp in vdda vssa pc pcb sw1 sw2 sw4 bank
 xbank1   lp in vdda vssa pc pcb sw1 sw2 sw4 bank
 
 *------------------------------------------------------------------------------
 * output buffer, unity feedback
 *------------------------------------------------------------------------------
-xbuffer  vdda vssa lp out out nb enb buffer
+xbuffer  vdda vssa lp out out nbuf enb buffer
 
 *------------------------------------------------------------------------------
 * estimated top-level wire loads
@@ -39,6 +39,9 @@ cwire_out  out  vssa 20f
 cwire_pb   pb   vssa 15f
 cwire_nb   nb   vssa 25f
 cwire_vcn  vcn  vssa 10f
+cwire_vcnt vcnt vssa 10f
+cwire_vcp  vcp  vssa 10f
+cwire_nbuf nbuf vssa 15f
 cwire_sw1  sw1  vssa 15f
 cwire_sw2  sw2  vssa 15f
 cwire_sw4  sw4  vssa 15f
@@ -53,12 +56,14 @@ cwire_pcb  pcb  vssa 15f
 * those source nets, one per well island of the layout (7.7 um tall). The
 * nets are reached by their names inside xvdta, which ngspice joins when it
 * flattens the hierarchy.
-xwell_sp1ia  xvdta.sp1i  vssa  ddnwpsub  w=7.7u  l=14.7u
-xwell_sp1ib  xvdta.sp1i  vssa  ddnwpsub  w=7.7u  l=14.7u
-xwell_sp1o   xvdta.sp1o  vssa  ddnwpsub  w=7.7u  l=22.4u
-xwell_sp2na  xvdta.sp2n  vssa  ddnwpsub  w=7.7u  l=11.2u
-xwell_sp2nb  xvdta.sp2n  vssa  ddnwpsub  w=7.7u  l=11.2u
-xwell_sp2p   xvdta.sp2p  vssa  ddnwpsub  w=7.7u  l=15.4u
-xwell_dp1    xvdta.dp1   vssa  ddnwpsub  w=7.7u  l=11.2u
+xwell_sp1ia  xvdta.sp1i  vssa  ddnwpsub  w=7.7u  l=13.16u
+xwell_sp1ib  xvdta.sp1i  vssa  ddnwpsub  w=7.7u  l=13.16u
+xwell_sp1oa  xvdta.sp1o  vssa  ddnwpsub  w=7.7u  l=13.16u
+xwell_sp1ob  xvdta.sp1o  vssa  ddnwpsub  w=7.7u  l=13.16u
+xwell_sp2na  xvdta.sp2n  vssa  ddnwpsub  w=7.7u  l=9.64u
+xwell_sp2nb  xvdta.sp2n  vssa  ddnwpsub  w=7.7u  l=9.64u
+xwell_sp2pa  xvdta.sp2p  vssa  ddnwpsub  w=7.7u  l=9.64u
+xwell_sp2pb  xvdta.sp2p  vssa  ddnwpsub  w=7.7u  l=9.64u
+xwell_dp1    xvdta.dp1   vssa  ddnwpsub  w=7.7u  l=11.22u
 
 .ends aaf

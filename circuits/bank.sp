@@ -18,20 +18,20 @@
 * and hot.
 
 * fixed unit
-xfixed   top  vssa  cap_cmim  w=15.18u   l=15.18u    $ 0.35 pF, trimmed
+xfixed   top  vssa  cap_cmim  w=20.227u  l=20.227u    $ 0.35 pF, trimmed
 
 * segment 1
 xseg1    top  bot1  cap_cmim  w=25.87u   l=25.875u   $ 1 pF plus Cp1 of 8.1 fF
 
 * segment 2
-xseg2a   top  bot2  cap_cmim  w=26.621u  l=26.621u   $ 1.07 pF, trimmed
-xseg2b   top  bot2  cap_cmim  w=26.621u  l=26.621u   $ 1.07 pF, trimmed
+xseg2a   top  bot2  cap_cmim  w=25.900u  l=25.900u   $ 1.07 pF, trimmed
+xseg2b   top  bot2  cap_cmim  w=25.900u  l=25.900u   $ 1.07 pF, trimmed
 
 * segment 4
-xseg4a   top  bot4  cap_cmim  w=26.6u    l=26.6u     $ 1.07 pF, trimmed
-xseg4b   top  bot4  cap_cmim  w=26.6u    l=26.6u     $ 1.07 pF, trimmed
-xseg4c   top  bot4  cap_cmim  w=26.6u    l=26.6u     $ 1.07 pF, trimmed
-xseg4d   top  bot4  cap_cmim  w=26.6u    l=26.6u     $ 1.07 pF, trimmed
+xseg4a   top  bot4  cap_cmim  w=25.906u  l=25.906u     $ 1.07 pF, trimmed
+xseg4b   top  bot4  cap_cmim  w=25.906u  l=25.906u     $ 1.07 pF, trimmed
+xseg4c   top  bot4  cap_cmim  w=25.906u  l=25.906u     $ 1.07 pF, trimmed
+xseg4d   top  bot4  cap_cmim  w=25.906u  l=25.906u     $ 1.07 pF, trimmed
 
 * bottom-plate loads
 * These are estimated plate loads, not devices. They take 7 aF/um2 from the

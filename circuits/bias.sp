@@ -2,7 +2,7 @@
 * bias.sp            bias start-up, ready flag and power-down clamps
 *------------------------------------------------------------------------------
 
-.subckt bias vdda vssa ena enb pb nb vcn rdy
+.subckt bias vdda vssa ena enb pb nb vcn vcnt vcp nbuf rdy
 
 * Every device sees up to the full supply, so the NMOS keep l=0.6u or longer
 * and the PMOS l=0.5u or longer, the shortest gates that the kit rates.
@@ -15,20 +15,31 @@
 xkick      pb       dead     kick   vssa  sg13_hv_nmos w=0.5u l=4u   ng=1 ; off once dead falls
 xkicken    kick     ena      nb     vssa  sg13_hv_nmos w=1u   l=0.6u ng=1
 
+* The core's cascodes hang on vcn, which only the core's own current sets.
+* While dead is high this follower lifts vcn, so that the kick into nb finds
+* the core's branches open. A second one lifts vcnt, whose 1 pF would
+* otherwise charge from 0 V at half a unit after a supply ramp (1.2 us at
+* slow and cold); its diode then brings it down in tens of nanoseconds.
+xkickcn    vdda     dead     vcn    vssa  sg13_hv_nmos w=0.5u l=4u   ng=1 ; as weak as the kick
+xkickcnt   vdda     dead     vcnt   vssa  sg13_hv_nmos w=0.5u l=4u   ng=1 ; as xkickcn
+
 * dead sensing
-* The weak loads are single long devices with their gates on the rails. A
+* Dead and rdy sense nbuf, a diode that only a current out of pb can lift.
+* With nb sensed, a state with vcn low, both core cascodes off and nb floating
+* at 0.7 V read as running, and the operating point settled there at slow and
+* cold. The weak loads are single long devices with their gates on the rails. A
 * stack of 10 um devices gated by ena and enb left series nodes of 0.15 fF
 * against 4 to 6 fF of channel coupling, and every edge drove them to between
 * -10 V and +11 V.
-xsense     dead     nb       vssa   vssa  sg13_hv_nmos w=10u  l=1u   ng=1 ; one unit, outruns the pull-up
+xsense     dead     nbuf     vssa   vssa  sg13_hv_nmos w=10u  l=1u   ng=1 ; one unit, outruns the pull-up
 xweakp     dead     vssa     vdda   vdda  sg13_hv_pmos w=0.3u l=40u  ng=1 ; under 1 uA, dead high in power-down
 
 *------------------------------------------------------------------------------
 * Ready flag
 *------------------------------------------------------------------------------
 
-* core current sensing
-xsensen    sense    nb       vssa   vssa  sg13_hv_nmos w=10u  l=1u   ng=1 ; one unit of nb
+* core current sensing, through the buffer's line
+xsensen    sense    nbuf     vssa   vssa  sg13_hv_nmos w=10u  l=1u   ng=1 ; one unit of nbuf
 xsensep    sense    sense    vdda   vdda  sg13_hv_pmos w=20u  l=1u   ng=1 ; local diode
 xalive     alive    sense    vdda   vdda  sg13_hv_pmos w=20u  l=1u   ng=1 ; one unit against the weak sink
 
@@ -63,11 +74,49 @@ xcasn      vcn      vcn      casns  vssa  sg13_hv_nmos w=1.2u l=3u   ng=1 ; vcn 
 xcasnsw    casns    ena      vssa   vssa  sg13_hv_nmos w=2u   l=0.6u ng=1
 
 *------------------------------------------------------------------------------
+* Tail cascode lines
+*------------------------------------------------------------------------------
+
+* The NMOS tail cascodes take a copy of vcn rather than vcn itself. On the
+* core's line they left the operating point at slow and cold to ngspice's
+* transient fallback, and they would carry the signal into the core.
+xcasntsrc  vcnt     pb       vdda   vdda  sg13_hv_pmos w=20u  l=2u   ng=1 ; as xcasnsrc
+xcasnt     vcnt     vcnt     casnts vssa  sg13_hv_nmos w=1.2u l=3u   ng=1 ; as xcasn
+xcasntsw   casnts   ena      vssa   vssa  sg13_hv_nmos w=2u   l=0.6u ng=1
+
+* The diode's top opens in power-down, so that the clamp can hold vcp at vssa
+* and keep the PMOS tail cascodes on, which defines the nodes under them.
+xcaspsrc   vcp      nb       vssa   vssa  sg13_hv_nmos w=10u  l=2u   ng=1 ; half an nb unit
+xcasp      vcp      vcp      casps  vdda  sg13_hv_pmos w=0.5u l=0.5u ng=1 ; tail Vsd near Vdsat plus 60 mV, at the cascodes' length
+xcaspsw    casps    enb      vdda   vdda  sg13_hv_pmos w=4u   l=0.5u ng=1
+
+* The tail cascodes couple the FCS source nodes onto both lines through
+* their gate-drain capacitance, and the 50 kohm lines then move the tails'
+* drains with the signal. A capacitor on each line holds it. Each diode
+* sets its line from the clamped rail with its own strong current, so the
+* capacitors do not slow the wake-up.
+xdecnt     vcnt     vssa     cap_cmim w=26u l=26u                            ; 1 pF
+xdecp      vcp      vssa     cap_cmim w=26u l=26u                            ; 1 pF
+
+*------------------------------------------------------------------------------
+* Buffer tail line
+*------------------------------------------------------------------------------
+
+* The buffer's tail carries lp onto its gate line through about 140 fF of
+* gate-drain capacitance. A one-unit diode left that line at 6 % of lp at
+* 20 MHz and moved code 3's corner by 1.6 %, so the leg is two units.
+xbufsrc    nbuf     pb       vdda   vdda  sg13_hv_pmos w=80u  l=2u   ng=2 ; two pb units
+xbufdiode  nbuf     nbuf     vssa   vssa  sg13_hv_nmos w=40u  l=2u   ng=2 ; as xnref
+
+*------------------------------------------------------------------------------
 * Power-down clamps
 *------------------------------------------------------------------------------
 
 xclampp    pb       ena      vdda   vdda  sg13_hv_pmos w=2u   l=0.5u ng=1
 xclampn    nb       enb      vssa   vssa  sg13_hv_nmos w=2u   l=0.6u ng=1
 xclampcn   vcn      ena      vdda   vdda  sg13_hv_pmos w=1u   l=0.5u ng=1
+xclampcnt  vcnt     ena      vdda   vdda  sg13_hv_pmos w=1u   l=0.5u ng=1
+xclampcp   vcp      enb      vssa   vssa  sg13_hv_nmos w=1u   l=0.6u ng=1
+xclampbuf  nbuf     enb      vssa   vssa  sg13_hv_nmos w=2u   l=0.6u ng=1
 
 .ends bias

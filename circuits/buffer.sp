@@ -2,12 +2,12 @@
 * buffer.sp          NMOS-input OTA driving the sampling capacitor
 *------------------------------------------------------------------------------
 
-.subckt buffer vdda vssa inp inn out nb enb
+.subckt buffer vdda vssa inp inn out nbuf enb
 
 *------------------------------------------------------------------------------
 * tail
 *------------------------------------------------------------------------------
-Xtail      tail    nb      vssa    vssa    sg13_hv_nmos  w=500u  l=1u    ng=50  $ 190 uA from the 20u/2u nb unit; 1 um for area, the ratio is not matched
+Xtail      tail    nbuf    vssa    vssa    sg13_hv_nmos  w=500u  l=1u    ng=50  $ about 150 uA from nbuf; 1 um for area, the ratio is not matched
 
 *------------------------------------------------------------------------------
 * input pair
@@ -24,7 +24,7 @@ Xmirror    out     mirror  vdda    vdda    sg13_hv_pmos  w=20u   l=1u    ng=2   
 *------------------------------------------------------------------------------
 * power-down
 *------------------------------------------------------------------------------
-* The tail is shut off by the bias clamping nb to vssa, so this switch only
+* The tail is shut off by the bias clamping nbuf to vssa, so this switch only
 * holds out.
 Xpulldown  out     enb     vssa    vssa    sg13_hv_nmos  w=1u    l=0.6u  ng=1   $ rail-to-rail gate; small drain on out
 

@@ -13,36 +13,44 @@ import pya
 # rppd.
 
 DEVICES = [
-    # name       kind    w       l       count  nets                              group
-    ("xp1taili", "pmos", "160u", "2u",   4,     ("sp1i", "pb",   "vdda", "vdda"), "pmirror"),
-    ("xp1tailo", "pmos", "160u", "2u",   4,     ("sp1o", "pb",   "vdda", "vdda"), "pmirror"),
-    ("xr1p",     "rppd", "1u",   "27u",  0,     ("sp1i", "sp1o", "vssa"),         "r1"),
-    ("xp1in",    "pmos", "80u",  "0.5u", 16,    ("dp1",  "p",    "sp1i", "sp1i"), "fcs1_p"),
-    ("xp1out",   "pmos", "80u",  "0.5u", 16,    ("z",    "n",    "sp1o", "sp1o"), "fcs1_p"),
-    ("xn1taili", "nmos", "80u",  "2u",   4,     ("sn1i", "nb",   "vssa", "vssa"), "nmirror"),
-    ("xn1tailo", "nmos", "80u",  "2u",   4,     ("sn1o", "nb",   "vssa", "vssa"), "nmirror"),
-    ("xr1n",     "rppd", "1u",   "27u",  0,     ("sn1i", "sn1o", "vssa"),         "r1"),
-    ("xn1in",    "nmos", "60u",  "1u",   4,     ("dn1",  "p",    "sn1i", "vssa"), "fcs1_n"),
-    ("xn1out",   "nmos", "60u",  "1u",   4,     ("z",    "n",    "sn1o", "vssa"), "fcs1_n"),
-    ("xp1cas",   "pmos", "20u",  "0.5u", 4,     ("vssa", "sn1i", "dp1",  "dp1"),  "cas1_p"),
-    ("xn1cas",   "nmos", "10u",  "0.6u", 2,     ("vdda", "sp1i", "dn1",  "vssa"), "cas1_n"),
-    ("xp2tailn", "pmos", "80u",  "2u",   2,     ("sp2n", "pb",   "vdda", "vdda"), "pmirror"),
-    ("xp2tailp", "pmos", "80u",  "2u",   2,     ("sp2p", "pb",   "vdda", "vdda"), "pmirror"),
-    ("xr2p",     "rppd", "1u",   "54u",  0,     ("sp2n", "sp2p", "vssa"),         "r2"),
-    ("xp2neg",   "pmos", "40u",  "0.5u", 8,     ("xn",   "z",    "sp2n", "sp2n"), "fcs2_p"),
-    ("xp2pos",   "pmos", "40u",  "0.5u", 8,     ("xp",   "zr",   "sp2p", "sp2p"), "fcs2_p"),
-    ("xn2tailn", "nmos", "40u",  "2u",   2,     ("sn2n", "nb",   "vssa", "vssa"), "nmirror"),
-    ("xn2tailp", "nmos", "40u",  "2u",   2,     ("sn2p", "nb",   "vssa", "vssa"), "nmirror"),
-    ("xr2n",     "rppd", "1u",   "54u",  0,     ("sn2n", "sn2p", "vssa"),         "r2"),
-    ("xn2neg",   "nmos", "30u",  "1u",   2,     ("xn",   "z",    "sn2n", "vssa"), "fcs2_n"),
-    ("xn2pos",   "nmos", "30u",  "1u",   2,     ("xp",   "zr",   "sn2p", "vssa"), "fcs2_n"),
-    ("xnref",    "nmos", "40u",  "2u",   2,     ("nr",   "nb",   "vssa", "vssa"), "nmirror"),
-    ("xncasr",   "nmos", "40u",  "0.6u", 2,     ("nb",   "vcn",  "nr",   "vssa"), "casr"),
+    # name       kind    w       l       count  nets                               group
+    ("xp1taili", "pmos", "160u", "2u",   4,     ("tp1i", "pb",   "vdda", "vdda"),  "pmirror"),
+    ("xp1tailo", "pmos", "160u", "2u",   4,     ("tp1o", "pb",   "vdda", "vdda"),  "pmirror"),
+    ("xp1casti", "pmos", "40u",  "0.5u", 4,     ("sp1i", "vcp",  "tp1i", "vdda"),  "pcas"),
+    ("xp1casto", "pmos", "40u",  "0.5u", 4,     ("sp1o", "vcp",  "tp1o", "vdda"),  "pcas"),
+    ("xr1p",     "rppd", "1u",   "27u",  0,     ("sp1i", "sp1o", "vssa"),          "r1"),
+    ("xp1in",    "pmos", "80u",  "0.5u", 16,    ("dp1",  "p",    "sp1i", "sp1i"),  "fcs1_p"),
+    ("xp1out",   "pmos", "80u",  "0.5u", 16,    ("z",    "n",    "sp1o", "sp1o"),  "fcs1_p"),
+    ("xn1taili", "nmos", "80u",  "2u",   4,     ("tn1i", "nb",   "vssa", "vssa"),  "nmirror"),
+    ("xn1tailo", "nmos", "80u",  "2u",   4,     ("tn1o", "nb",   "vssa", "vssa"),  "nmirror"),
+    ("xn1casti", "nmos", "20u",  "0.6u", 2,     ("sn1i", "vcnt", "tn1i", "vssa"),  "ncas1"),
+    ("xn1casto", "nmos", "20u",  "0.6u", 2,     ("sn1o", "vcnt", "tn1o", "vssa"),  "ncas1"),
+    ("xr1n",     "rppd", "1u",   "27u",  0,     ("sn1i", "sn1o", "vssa"),          "r1"),
+    ("xn1in",    "nmos", "60u",  "1u",   4,     ("dn1",  "p",    "sn1i", "vssa"),  "fcs1_n"),
+    ("xn1out",   "nmos", "60u",  "1u",   4,     ("z",    "n",    "sn1o", "vssa"),  "fcs1_n"),
+    ("xp1cas",   "pmos", "20u",  "0.5u", 4,     ("vssa", "sn1i", "dp1",  "dp1"),   "cas1_p"),
+    ("xn1cas",   "nmos", "10u",  "0.6u", 2,     ("vdda", "sp1i", "dn1",  "vssa"),  "cas1_n"),
+    ("xp2tailn", "pmos", "80u",  "2u",   2,     ("tp2n", "pb",   "vdda", "vdda"),  "pmirror"),
+    ("xp2tailp", "pmos", "80u",  "2u",   2,     ("tp2p", "pb",   "vdda", "vdda"),  "pmirror"),
+    ("xp2castn", "pmos", "20u",  "0.5u", 2,     ("sp2n", "vcp",  "tp2n", "vdda"),  "pcas"),
+    ("xp2castp", "pmos", "20u",  "0.5u", 2,     ("sp2p", "vcp",  "tp2p", "vdda"),  "pcas"),
+    ("xr2p",     "rppd", "1u",   "54u",  0,     ("sp2n", "sp2p", "vssa"),          "r2"),
+    ("xp2neg",   "pmos", "40u",  "0.5u", 8,     ("xn",   "z",    "sp2n", "sp2n"),  "fcs2_p"),
+    ("xp2pos",   "pmos", "40u",  "0.5u", 8,     ("xp",   "zr",   "sp2p", "sp2p"),  "fcs2_p"),
+    ("xn2tailn", "nmos", "40u",  "2u",   2,     ("tn2n", "nb",   "vssa", "vssa"),  "nmirror"),
+    ("xn2tailp", "nmos", "40u",  "2u",   2,     ("tn2p", "nb",   "vssa", "vssa"),  "nmirror"),
+    ("xn2castn", "nmos", "10u",  "0.6u", 2,     ("sn2n", "vcnt", "tn2n", "vssa"),  "ncas2"),
+    ("xn2castp", "nmos", "10u",  "0.6u", 2,     ("sn2p", "vcnt", "tn2p", "vssa"),  "ncas2"),
+    ("xr2n",     "rppd", "1u",   "54u",  0,     ("sn2n", "sn2p", "vssa"),          "r2"),
+    ("xn2neg",   "nmos", "30u",  "1u",   2,     ("xn",   "z",    "sn2n", "vssa"),  "fcs2_n"),
+    ("xn2pos",   "nmos", "30u",  "1u",   2,     ("xp",   "zr",   "sn2p", "vssa"),  "fcs2_n"),
+    ("xnref",    "nmos", "240u", "2u",   12,     ("nr",   "nb",   "vssa", "vssa"),  "nmirror"),
+    ("xncasr",   "nmos", "240u", "0.6u", 12,     ("nb",   "vcn",  "nr",   "vssa"),  "casr"),
     ("xnres",    "nmos", "320u", "2u",   16,    ("nl",   "nb",   "degen", "vssa"), "nmirror"),
-    ("xncasl",   "nmos", "80u",  "0.6u", 2,     ("pb",   "vcn",  "nl",   "vssa"), "casl"),
-    ("xres",     "rppd", "2u",   "65u",  0,     ("degen", "vssa", "vssa"),        "rcore"),
-    ("xpref",    "pmos", "80u",  "2u",   2,     ("pb",   "pb",   "vdda", "vdda"), "pmirror"),
-    ("xpmir",    "pmos", "80u",  "2u",   2,     ("nb",   "pb",   "vdda", "vdda"), "pmirror"),
+    ("xncasl",   "nmos", "80u",  "0.6u", 2,     ("pb",   "vcn",  "nl",   "vssa"),  "casl"),
+    ("xres",     "rppd", "2u",   "71u",  0,     ("degen", "vssa", "vssa"),         "rcore"),
+    ("xpref",    "pmos", "80u",  "2u",   2,     ("pb",   "pb",   "vdda", "vdda"),  "pmirror"),
+    ("xpmir",    "pmos", "480u", "2u",   12,     ("nb",   "pb",   "vdda", "vdda"),  "pmirror"),
 ]
 
 # ---------------------------------------------------------------------------
@@ -51,8 +59,9 @@ DEVICES = [
 # A slot is one PCell of a single device. Slots of a group stand in one row
 # segment between end dummies, in the order given, or interleaved about the
 # centre when no order is given. A PMOS group whose devices have their own
-# wells is split into well islands at every change of body, each with its
-# own dummies and ties. Resistor groups list their bars from the bottom.
+# wells is split into well islands at every change of body and at its
+# centre, each with its own dummies and ties, so that both devices of a pair
+# get alike islands. Resistor groups list their bars from the bottom.
 
 GROUPS = {
     # name       fingers  order
@@ -63,6 +72,9 @@ GROUPS = {
     "fcs1_p":   (8,       ("xp1in", "xp1out", "xp1out", "xp1in")),
     "fcs2_p":   (4,       ("xp2neg", "xp2pos", "xp2pos", "xp2neg")),
     "cas1_p":   (4,       None),
+    "pcas":     (1,       None),
+    "ncas1":    (1,       None),
+    "ncas2":    (1,       None),
     "cas1_n":   (2,       None),
     "casr":     (2,       None),
     "casl":     (2,       None),
@@ -73,15 +85,16 @@ GROUPS = {
 
 # Rows from the bottom, groups from the left. A flipped row is drawn upside
 # down, with its gate tracks under the devices, so that the FCS rows share
-# their gate nets across one gap and every source track faces its tails.
+# their gate nets across one gap and the drain tracks of the NMOS tails face
+# their cascodes.
 ROWS = [
-    # groups                                    flipped
-    (["rcore"],                                 False),
-    (["nmirror"],                               True),
-    (["r2"],                                    False),
-    (["fcs1_n", "r1", "fcs2_n", "cas1_n"],      False),
-    (["fcs1_p", "fcs2_p"],                      True),
-    (["pmirror", "casr", "casl", "cas1_p"],     False),
+    # groups                                            flipped
+    (["rcore"],                                         False),
+    (["nmirror"],                                       True),
+    (["ncas1", "r2", "ncas2"],                          False),
+    (["fcs1_n", "r1", "fcs2_n", "cas1_n"],              False),
+    (["fcs1_p", "fcs2_p"],                              True),
+    (["pmirror", "pcas", "casr", "casl", "cas1_p"],     False),
 ]
 
 # groups centred on a group of another row, where the row leaves room
@@ -92,9 +105,17 @@ ALIGN = {
     "rcore":  "nmirror",
 }
 
+# Gate tracks of the row that holds the group, from the devices outward. The
+# order of first use would run the short gate tracks of the centre islands
+# beside the long ones of the outer islands, which couples filter nodes.
+GATE_ORDER = {
+    "fcs1_p": ["p", "zr", "n", "z"],
+}
+
 # labelled nets, and the filter and source nodes whose trunks are placed first
-PORTS     = ["vdda", "vssa", "p", "n", "z", "zr", "xp", "xn", "pb", "nb", "vcn"]
+PORTS     = ["vdda", "vssa", "p", "n", "z", "zr", "xp", "xn", "pb", "nb", "vcn", "vcnt", "vcp"]
 PROBED    = ["sp1i", "sp1o", "sn1i", "sn1o", "dp1", "dn1", "sp2n", "sp2p", "sn2n", "sn2p",
+             "tp1i", "tp1o", "tn1i", "tn1o", "tp2n", "tp2p", "tn2n", "tn2p",
              "nr", "nl", "degen"]
 FILTER    = ["z", "xn", "n", "zr", "xp", "p", "sp1i", "sp1o", "sn1i", "sn1o",
              "sp2n", "sp2p", "sn2n", "sn2p"]
@@ -119,6 +140,8 @@ GATE_PAD     = 300     # Activ edge to the gate contact's centre
 GATE_SPACE   = 900     # Activ edge to the first gate track
 BAR_GAP      = 1000    # between the frames of stacked rppd bars
 GROUP_GAP    = 5000    # post to post beside a well, for NW.b1 and NBL.c
+ISLAND_GAP   = 3000    # post to the NWell of the next island, for NBL.d and NW.b1
+TWIN_GAP     = 900     # NWell to NWell on one body, for NW.b and TGO.e
 PLAIN_GAP    = 2000    # post to post between groups with no well
 ROW_GAP      = 1500    # between rows
 WELL_ROW_GAP = 4000    # between two rows of PMOS, for NBL.c
@@ -284,17 +307,28 @@ class Group:
             raise ValueError("group %s names a device it does not hold" % self.name)
 
         # consecutive slots on one body share a well island
+        own = len({device.body for device in devices}) > 1
         self.islands = []
-        for name in self.order:
+        for index, name in enumerate(self.order):
             body = self.devices[name].body
             if self.kind == "nmos" and body != SUBSTRATE:
                 raise ValueError("NMOS %s has its body off the substrate" % name)
-            if self.islands and self.islands[-1][0] == body:
+            centre = own and 2 * index == len(self.order)
+            if self.islands and self.islands[-1][0] == body and not centre:
                 self.islands[-1][1].append(name)
             else:
                 self.islands.append((body, [name]))
         if self.kind == "nmos" and len(self.islands) != 1:
             raise ValueError("group %s splits an NMOS row" % self.name)
+
+        # both devices of a pair in own wells need the same islands
+        if own:
+            shapes = {}
+            for body, names in self.islands:
+                shapes.setdefault(names[0], []).append(len(names))
+            if len({tuple(sorted(counts)) for counts in shapes.values()}) != 1:
+                raise ValueError("group %s gives its devices unlike well islands %s"
+                                 % (self.name, shapes))
 
     def setup_resistors(self, devices, order):
         self.order = list(order)
@@ -408,6 +442,12 @@ class Builder:
         tap_height = 1000 if pmos else 780
         band = tap_height + TAP_SPACE if any(group.strips for group in groups) else TRACK_PITCH
         lower, upper = self.row_nets(groups)
+        for group in groups:
+            if group.name in GATE_ORDER:
+                if sorted(GATE_ORDER[group.name]) != sorted(upper):
+                    raise ValueError("GATE_ORDER of %s must list the gate nets %s"
+                                     % (group.name, sorted(upper)))
+                upper = list(GATE_ORDER[group.name])
         lower_y = [base + band + k * TRACK_PITCH for k in range(len(lower))]
         device_y = lower_y[-1] + DEVICE_SPACE
 
@@ -440,8 +480,8 @@ class Builder:
                 spans = self.draw_mos_group(group, x, device_y, track, pins)
             else:
                 spans = self.draw_resistor_group(group, x, device_y, track, pins)
-            for left, right, body, inner in spans:
-                self.draw_ties(group, body, left, right, inner, double[group.name], base, tap_y,
+            for left, right, body, columns in spans:
+                self.draw_ties(group, body, left, right, columns, double[group.name], base, tap_y,
                                tap_height, track, pins)
             self.extents[group.name] = (spans[0][0], spans[-1][1])
 
@@ -449,6 +489,19 @@ class Builder:
             self.tracks.append((net, self.drawing.height(y), pins[(side, net)]))
         self.drawing.flip = None
         return row_top
+
+    def column_splits(self, group, count):
+        # Slots after which a tall island takes another tap column, spread
+        # evenly and symmetric about the centre, so that no span between
+        # columns is wider than twice their reach.
+        cell, activ_left, width, strips, poly = self.transistor(group, group.fingers)
+        pitch = width + UNIT_GAP
+        parts = 2
+        while (-(-count // parts) + 1) * pitch + 2 * COLUMN_SPACE > 2 * COLUMN_REACH:
+            parts += 1
+        if parts == 2 and count % 2:
+            return ()
+        return tuple(round(count * part / parts) for part in range(1, parts))
 
     def draw_mos_group(self, group, x, device_y, track, pins):
         drawing = self.drawing
@@ -460,17 +513,29 @@ class Builder:
 
         # Every PMOS island is tied by tap columns at its ends. LU.a allows
         # 20 um to a tie, which the middle of a tall finger would exceed from
-        # strips alone, so a tall island adds a column at its middle.
+        # strips alone, so a tall island adds columns between its slots. Short
+        # islands of a split group keep only the column toward the nearer end
+        # of the group, which brings the two islands at the centre close
+        # together. Where an island has no column, its well and oxide end
+        # where the PCell's own do.
         tall = group.tall
         space = COLUMN_SPACE if group.kind == "pmos" else POST_SPACE
+        islands = group.islands
+        if group.strips or len(islands) == 1:
+            sides = [(True, True)] * len(islands)
+        else:
+            sides = [(2 * number < len(islands), 2 * number >= len(islands))
+                     for number in range(len(islands))]
 
-        for body, names in group.islands:
+        for number, (body, names) in enumerate(islands):
+            ends = sides[number]
             left = x
-            cursor = x + space
+            cursor = x + (space if ends[0] else OXIDE_MARGIN)
+            start = cursor
             inner = []
-            split = len(names) // 2 if tall and len(names) % 2 == 0 else None
+            splits = self.column_splits(group, len(names)) if tall else ()
             for index, name in enumerate(["dummy"] + names + ["dummy"]):
-                if index - 1 == split:
+                if index - 1 in splits:
                     inner.append(cursor - UNIT_GAP + space)
                     cursor += 2 * space - UNIT_GAP
                 fingers = 1 if name == "dummy" else group.fingers
@@ -517,22 +582,39 @@ class Builder:
                     drawing.via("Metal1", "Metal2", centre_x, gate_y)
                     pins[("upper", device.gate)].append(centre_x)
 
-            right = cursor - UNIT_GAP + space
+            right = cursor - UNIT_GAP + (space if ends[1] else OXIDE_MARGIN)
             if tall and max(b - a for a, b in zip([left] + inner, inner + [right])) \
                     > 2 * COLUMN_REACH:
                 raise ValueError("island of %s in group %s is too wide for its tap columns"
                                  % (body, group.name))
-            spans.append((left, right, body, inner if tall else None))
-            x = right + GROUP_GAP
+            columns = None
+            if tall:
+                columns = [left] + inner + [right]
+            elif not group.strips:
+                columns = [post for post, end in zip((left, right), ends) if end]
+                if max(min(abs(edge - post) for post in columns)
+                       for edge in (start, cursor - UNIT_GAP)) > LATCH_REACH:
+                    raise ValueError("island of %s in group %s is too wide for its tap column"
+                                     % (body, group.name))
+            spans.append((left, right, body, columns))
+            following = sides[number + 1][0] if number + 1 < len(islands) else True
+            if ends[1] and following:
+                x = right + GROUP_GAP
+            elif ends[1] or following or islands[number + 1][0] != body:
+                x = right + ISLAND_GAP
+            else:
+                x = right + TWIN_GAP
 
         if group.strips:
             drawing.box("ThickGateOx", min(edges) - OXIDE_MARGIN, device_y - OXIDE_MARGIN,
                         max(edges) + OXIDE_MARGIN, gate_pad + OXIDE_MARGIN)
         else:
             # side tap columns stand inside the oxide, clear of its edge (TGO.a)
-            for left, right, body, inner in spans:
-                drawing.box("ThickGateOx", left - 500 - OXIDE_MARGIN,
-                            device_y - SIDE_REACH - OXIDE_MARGIN, right + 500 + OXIDE_MARGIN,
+            reach = 500 + OXIDE_MARGIN
+            for left, right, body, columns in spans:
+                drawing.box("ThickGateOx", left - (reach if left in columns else 0),
+                            device_y - SIDE_REACH - OXIDE_MARGIN,
+                            right + (reach if right in columns else 0),
                             gate_pad + SIDE_REACH + OXIDE_MARGIN)
         middle = (min(edges) + max(edges)) / 2
         for name, positions in middles.items():
@@ -572,17 +654,17 @@ class Builder:
         group.top = bottom - BAR_GAP
         return [(x, right, SUBSTRATE, None)]
 
-    def draw_ties(self, group, body, left, right, inner, double, base, tap_y, tap_height,
+    def draw_ties(self, group, body, left, right, columns, double, base, tap_y, tap_height,
                   track, pins):
         # A tap strip runs under the island and a post at each end joins it to
         # the body track. A tall group gets a second strip over its gate
         # tracks, reached by the same posts, to keep LU.a and LU.b. Where the
-        # posts are tap columns (inner is a list), they run up to that strip.
+        # posts are tap columns (columns is a list), they run up to that strip.
         drawing = self.drawing
         well = group.kind == "pmos"
         body_y = track[("lower", body)]
         if not group.strips:
-            self.draw_side_taps(group, body, left, right, body_y, pins)
+            self.draw_side_taps(group, body, left, right, columns, body_y, pins)
             return
         start, end = left - POST_WIDTH, right + POST_WIDTH
         tap = drawing.pcell("ntap1" if well else "ptap1", w=microns(end - start),
@@ -592,12 +674,12 @@ class Builder:
         if double:
             drawing.place(tap, start, tap_y)
             summit = tap_y + tap_height
-        if inner is not None:
+        if columns is not None:
             # The columns stop short of the strips and plain Activ bridges the
             # gap, because overlapping tap PCells merge their contacts into
             # bars (CntB.b2) and abutting ones can bring contacts too close.
             column = drawing.pcell("ntap1", w="1u", l=microns(tap_y - base - tap_height - 400))
-            for post in [left] + inner + [right]:
+            for post in columns:
                 drawing.place(column, post - 500, base + tap_height + 200)
                 drawing.box("Activ", post - 500, base, post + 500, summit)
                 drawing.box("Metal1", post - 420, base + 30, post + 420, summit - 30)
@@ -613,22 +695,23 @@ class Builder:
             drawing.box("NWell", left - WELL_MARGIN, base - WELL_BOTTOM,
                         right + WELL_MARGIN, summit + WELL_BOTTOM)
 
-    def draw_side_taps(self, group, body, left, right, body_y, pins):
-        # A short PMOS island is tied by a tap column at each end and has no
-        # strip under its tracks, so its well, whose junction to the substrate
+    def draw_side_taps(self, group, body, left, right, columns, body_y, pins):
+        # A short PMOS island is tied by a tap column at one end or both and has
+        # no strip under its tracks, so its well, whose junction to the substrate
         # loads the island's source, covers the devices alone.
         drawing = self.drawing
         bottom = group.top - group.finger - SIDE_REACH
         top = group.top + GATE_PAD + SIDE_REACH
         column = drawing.pcell("ntap1", w="1u", l=microns(top - bottom))
-        for post in (left, right):
+        for post in columns:
             drawing.place(column, post - 500, bottom)
             drawing.box("Metal1", post - POST_WIDTH // 2, body_y, post + POST_WIDTH // 2,
                         bottom + 400)
             drawing.via("Metal1", "Metal2", post, body_y)
             pins[("lower", body)].append(post)
-        drawing.box("NWell", left - 500 - TIE_MARGIN, bottom - TIE_MARGIN,
-                    right + 500 + TIE_MARGIN, top + TIE_MARGIN)
+        reach = 500 + TIE_MARGIN
+        drawing.box("NWell", left - (reach if left in columns else 0), bottom - TIE_MARGIN,
+                    right + (reach if right in columns else 0), top + TIE_MARGIN)
 
     def place_trunks(self):
         # The tracks of a net are gathered into clusters whose pins overlap in

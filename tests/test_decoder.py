@@ -12,13 +12,19 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
                    "libs.tech", "ngspice")
 
-SUPPLY = 3.3
 STEP_NS = 100
 SAMPLE_NS = 90
 OUTPUTS = ["sw1", "sw2", "sw4", "pc", "pcb", "ena", "enb"]
 INPUTS = ["code1", "code0", "en", "rdy"]
 
-
+# the five corners of the sign-off: process, supply and temperature
+CORNERS = {
+    "tt":        ("tt", 3.3, 27),
+    "slow_cold": ("ss", 2.7, -40),
+    "fast_hot":  ("ff", 3.6, 125),
+    "slow_hot":  ("ss", 2.7, 125),
+    "fast_cold": ("ff", 3.6, -40),
+}
 
 def vectors():
     """{code1, code0, en, rdy} for every combination, in binary order."""
@@ -66,29 +72,29 @@ def rtl_levels(folder):
 
 
 # ---------------------------------------------------------------------------
-# transistors in ngspice, typical corner
+# transistors in ngspice at one corner
 # ---------------------------------------------------------------------------
 
-def source(name, bits):
+def source(name, bits, supply):
     """Each level held for one step, with 1 ns edges."""
-    points = [f"0 {SUPPLY * bits[0]}"]
+    points = [f"0 {supply * bits[0]}"]
     for index in range(1, len(bits)):
         start = index * STEP_NS
-        points.append(f"{start - 1}n {SUPPLY * bits[index - 1]}")
-        points.append(f"{start}n {SUPPLY * bits[index]}")
+        points.append(f"{start - 1}n {supply * bits[index - 1]}")
+        points.append(f"{start}n {supply * bits[index]}")
     return f"V{name} {name} 0 PWL({' '.join(points)})"
 
 
-def spice_levels(folder):
+def spice_levels(folder, process, supply, temperature):
     columns = list(zip(*vectors()))
-    sources = "\n".join(source(name, bits) for name, bits in zip(INPUTS, columns))
+    sources = "\n".join(source(name, bits, supply) for name, bits in zip(INPUTS, columns))
     loads = "\n".join(f"C{name} {name} 0 55f" for name in OUTPUTS)
     probes = " ".join(f"v({name})" for name in OUTPUTS)
     deck = f"""decoder against the control RTL
-.lib {KIT}/models/cornerMOShv.lib mos_tt
-.temp 27
+.lib {KIT}/models/cornerMOShv.lib mos_{process}
+.temp {temperature}
 .include {ROOT}/circuits/decoder.sp
-Vdd vdda 0 DC {SUPPLY}
+Vdd vdda 0 DC {supply}
 {sources}
 Xdut vdda 0 code0 code1 en rdy {' '.join(OUTPUTS)} decoder
 {loads}
@@ -120,16 +126,18 @@ wrdata decoder.dat {probes}
     return sample
 
 
-def test_decoder_follows_rtl(tmp_path):
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_decoder_follows_rtl(tmp_path, corner):
+    process, supply, temperature = CORNERS[corner]
     expected = rtl_levels(tmp_path)
-    measured = spice_levels(tmp_path)
+    measured = spice_levels(tmp_path, process, supply, temperature)
     mismatches = []
     for vector, bits in enumerate(vectors()):
         for index, name in enumerate(OUTPUTS):
             volts = measured[vector][index]
             want = expected[vector][index]
             # within 10 % of the rail that the RTL gives
-            if abs(volts - SUPPLY * want) > 0.1 * SUPPLY:
+            if abs(volts - supply * want) > 0.1 * supply:
                 mismatches.append(f"{dict(zip(INPUTS, bits))} {name} = {volts:.3f} V, "
                                   f"RTL {want}")
     assert not mismatches, "\n".join(mismatches)

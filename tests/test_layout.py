@@ -152,24 +152,35 @@ def test_missing_table_fails(tmp_path):
 # The kit's extraction gives no junction from an FCS PMOS's own well to the
 # substrate, so circuits/aaf.sp places the kit's well diode on each island's
 # source net. This test stands in for that extraction: every diode there must
-# have the size of a drawn NWell island, and every island but the supply's
-# must have its diode.
-TOP = os.path.join(ROOT, "circuits", "aaf.sp")
-GDS = os.path.join(ROOT, "build", "gds", "vdta.gds")
-NWELL = (31, 0)
-SUPPLY_WELL_MIN_UM2 = 1000.0   # the mirror and tail well on vdda, not an island
+# sit on the net that ties a drawn NWell island and have that island's size,
+# and every island off the supply must have its diode. The net of an island
+# is traced from its n+ ties through the metal to the labels, so it is the
+# drawn connection and not the script's intent.
+TOP       = os.path.join(ROOT, "circuits", "aaf.sp")
+GDS       = os.path.join(ROOT, "build", "gds", "vdta.gds")
+INSTANCE  = "xvdta"
+SUPPLY    = "vdda"
+SUBSTRATE = "vssa"
+
+# layers of the trace from a well to its labels
+NWELL      = (31, 0)
+PSD        = (14, 0)
+CONDUCTORS = [("activ", (1, 0)), ("cont", (6, 0)), ("metal1", (8, 0)), ("via1", (19, 0)),
+              ("metal2", (10, 0)), ("via2", (29, 0)), ("metal3", (30, 0))]
+LABELS     = [("metal2", (10, 25)), ("metal3", (30, 25))]
 
 
 def well_diodes(path):
-    sizes = []
+    diodes = []
     with open(path) as handle:
         for line in handle:
             words = line.split("$")[0].split()
             if len(words) >= 6 and words[3] == "ddnwpsub":
                 params = dict(word.split("=") for word in words[4:])
-                sizes.append(tuple(sorted((value(params["w"]) * 1e6,
-                                           value(params["l"]) * 1e6))))
-    return sorted(sizes)
+                diodes.append((words[1], words[2],
+                               tuple(sorted((value(params["w"]) * 1e6,
+                                             value(params["l"]) * 1e6)))))
+    return sorted(diodes)
 
 
 def drawn_islands(path):
@@ -178,38 +189,94 @@ def drawn_islands(path):
         raise FileNotFoundError(path)
     layout = db.Layout()
     layout.read(path)
-    layer = layout.find_layer(*NWELL)
-    if layer is None:
-        raise ValueError("no NWell in %s" % path)
-    region = db.Region(layout.top_cell().begin_shapes_rec(layer)).merged()
+    top = layout.top_cell()
+    top.flatten(True)
+
+    def index(number):
+        found = layout.find_layer(*number)
+        if found is None:
+            raise ValueError("no layer %d/%d in %s" % (number + (path,)))
+        return found
+
+    # NWell, its n+ ties and the metal stack up to the labelled nets
+    trace = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    nwell = trace.make_polygon_layer(index(NWELL), "nwell")
+    layers = {name: trace.make_polygon_layer(index(number), name)
+              for name, number in CONDUCTORS}
+    psd = trace.make_polygon_layer(index(PSD), "psd")
+    tie = (layers["activ"] & nwell) - psd
+    trace.register(tie, "tie")
+    chain = [nwell, tie] + [layers[name] for name, number in CONDUCTORS[1:]]
+    for layer in chain:
+        trace.connect(layer)
+    for lower, upper in zip(chain, chain[1:]):
+        trace.connect(lower, upper)
+    for name, number in LABELS:
+        trace.connect(layers[name], trace.make_text_layer(index(number), name + "_text"))
+    trace.extract_netlist()
+
     islands = []
+    region = db.Region(top.begin_shapes_rec(index(NWELL))).merged()
     for polygon in region.each():
-        if not polygon.is_box():
-            raise ValueError("an NWell island is not a rectangle")
         box = polygon.bbox()
+        inside = polygon.decompose_trapezoids()[0].bbox().center()
+        net = trace.probe_net(nwell, db.DPoint(inside.x * layout.dbu, inside.y * layout.dbu))
+        where = "(%.2f, %.2f)" % (box.left * layout.dbu, box.bottom * layout.dbu)
+        if net is None or not net.name:
+            raise ValueError("the NWell island at %s has no labelled tie" % where)
+        if "," in net.name:
+            raise ValueError("the NWell island at %s joins %s" % (where, net.name))
+        if net.name == SUPPLY:
+            continue
+        if not polygon.is_box():
+            raise ValueError("the NWell island at %s is not a rectangle" % where)
         size = tuple(sorted((box.width() * layout.dbu, box.height() * layout.dbu)))
-        if size[0] * size[1] < SUPPLY_WELL_MIN_UM2:
-            islands.append(size)
+        islands.append(("%s.%s" % (INSTANCE, net.name), SUBSTRATE, size))
     return sorted(islands)
 
 
 def matched(diodes, islands, tolerance=0.1):
     return len(diodes) == len(islands) and all(
-        abs(a[0] - b[0]) <= tolerance and abs(a[1] - b[1]) <= tolerance
-        for a, b in zip(diodes, islands))
+        a[:2] == b[:2] and abs(a[2][0] - b[2][0]) <= tolerance
+        and abs(a[2][1] - b[2][1]) <= tolerance
+        for a, b in zip(sorted(diodes), sorted(islands)))
 
 
 def test_well_diodes_match_drawn_islands():
     diodes = well_diodes(TOP)
-    assert len(diodes) == 7
+    assert len(diodes) == 9
     assert matched(diodes, drawn_islands(GDS))
 
 
 def test_well_match_sees_a_size_or_a_missing_diode():
-    islands = [(7.7, 11.22), (7.7, 14.74)]
-    assert matched([(7.7, 11.2), (7.7, 14.7)], islands)
-    assert not matched([(7.7, 11.2), (7.7, 29.4)], islands)
-    assert not matched([(7.7, 14.7)], islands)
+    islands = [("xvdta.sp2n", "vssa", (7.7, 11.22)), ("xvdta.sp2p", "vssa", (7.7, 14.74))]
+    assert matched([("xvdta.sp2n", "vssa", (7.7, 11.2)), ("xvdta.sp2p", "vssa", (7.7, 14.7))],
+                   islands)
+    assert not matched([("xvdta.sp2n", "vssa", (7.7, 11.2)), ("xvdta.sp2p", "vssa", (7.7, 29.4))],
+                       islands)
+    assert not matched([("xvdta.sp2p", "vssa", (7.7, 14.7))], islands)
+
+
+def test_well_match_sees_a_wrong_net():
+    islands = [("xvdta.sp2n", "vssa", (7.7, 11.22)), ("xvdta.sp2p", "vssa", (7.7, 14.74))]
+    assert not matched([("xvdta.sp2p", "vssa", (7.7, 11.2)), ("xvdta.sp2n", "vssa", (7.7, 14.7))],
+                       islands)
+    assert not matched([("sp2n", "vssa", (7.7, 11.2)), ("xvdta.sp2p", "vssa", (7.7, 14.7))],
+                       islands)
+    assert not matched([("xvdta.sp2n", "vdda", (7.7, 11.2)), ("xvdta.sp2p", "vssa", (7.7, 14.7))],
+                       islands)
+
+
+def test_diode_moved_to_the_other_source_fails(tmp_path):
+    # one sp1i diode moved to sp1o keeps every size but leaves the nets unlike
+    netlist = tmp_path / "aaf.sp"
+    text = open(TOP).read()
+    line = next(line for line in text.splitlines() if " ddnwpsub " in line and ".sp1i " in line)
+    netlist.write_text(text.replace(line, line.replace(".sp1i ", ".sp1o "), 1))
+    diodes = well_diodes(str(netlist))
+    assert sorted(size for net, bulk, size in diodes) \
+        == sorted(size for net, bulk, size in well_diodes(TOP))
+    assert not matched(diodes, drawn_islands(GDS))
 
 
 def test_missing_gds_fails(tmp_path):

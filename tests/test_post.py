@@ -338,6 +338,6 @@ def test_swing_replicas_match_vdta():
         os.path.join(root, "benches", "swing.sp"),
         r"X(\w+)\s+\S+\s+\S+\s+\S+\s+[np]replica\s+(w=\S+\s+l=\S+\s+ng=\d+)")
     normal = lambda text: " ".join(text.split())
-    assert len(circuit) == 24
+    assert len(circuit) == 32
     assert {name: normal(size) for name, size in circuit.items()} \
         == {name: normal(size) for name, size in bench.items()}
