@@ -9,29 +9,28 @@
 * Segment 1 is drawn as one unit plus Cp1, the load it leaves on top when its
 * switch is off (plate estimate and switch drain in series with the segment).
 * The fixed unit and segments 2 and 4 are trimmed on the whole filter at
-* typical, with the VDTA extracted, so that the two lower ratios are 2.00 and
-* ratio_3_2 is 1.99. The trim takes up the node's parasitics (about 0.65 pF
-* of VDTA, well junctions, buffer input and wiring), the off-state loads, and
-* the loss of the VDTA's source nodes and the buffer's pole, which grows with
-* the corner. Ratio_3_2 sits below 2 because the parasitics do not follow
-* cap_cmim's corner, which moves it from 1.94 at fast and cold to 2.05 at slow
-* and hot.
+* typical, with the VDTA extracted, so that every ratio is 2.00. The trim
+* takes up the node's parasitics (about 0.24 pF on bp and 0.47 pF on lp at
+* code 3, from FCS gates and drains, buffer input, off segments and wiring),
+* and the loss of the VDTA's source nodes and the buffer's pole, which grows
+* with the corner. The parasitics do not follow cap_cmim's corner, so
+* ratio_3_2 moves from 1.96 at fast and cold to 2.04 at slow and hot.
 
 * fixed unit
-xfixed   top  vssa  cap_cmim  w=20.227u  l=20.227u    $ 0.35 pF, trimmed
+xfixed   top  vssa  cap_cmim  w=20.227u  l=20.227u  $ 0.62 pF, trimmed
 
 * segment 1
-xseg1    top  bot1  cap_cmim  w=25.87u   l=25.875u   $ 1 pF plus Cp1 of 8.1 fF
+xseg1    top  bot1  cap_cmim  w=25.87u   l=25.875u  $ 1 pF plus Cp1 of 8.1 fF
 
 * segment 2
-xseg2a   top  bot2  cap_cmim  w=25.900u  l=25.900u   $ 1.07 pF, trimmed
-xseg2b   top  bot2  cap_cmim  w=25.900u  l=25.900u   $ 1.07 pF, trimmed
+xseg2a   top  bot2  cap_cmim  w=25.900u  l=25.900u  $ 1.01 pF, trimmed
+xseg2b   top  bot2  cap_cmim  w=25.900u  l=25.900u  $ 1.01 pF, trimmed
 
 * segment 4
-xseg4a   top  bot4  cap_cmim  w=25.906u  l=25.906u     $ 1.07 pF, trimmed
-xseg4b   top  bot4  cap_cmim  w=25.906u  l=25.906u     $ 1.07 pF, trimmed
-xseg4c   top  bot4  cap_cmim  w=25.906u  l=25.906u     $ 1.07 pF, trimmed
-xseg4d   top  bot4  cap_cmim  w=25.906u  l=25.906u     $ 1.07 pF, trimmed
+xseg4a   top  bot4  cap_cmim  w=25.906u  l=25.906u  $ 1.01 pF, trimmed
+xseg4b   top  bot4  cap_cmim  w=25.906u  l=25.906u  $ 1.01 pF, trimmed
+xseg4c   top  bot4  cap_cmim  w=25.906u  l=25.906u  $ 1.01 pF, trimmed
+xseg4d   top  bot4  cap_cmim  w=25.906u  l=25.906u  $ 1.01 pF, trimmed
 
 * bottom-plate loads
 * These are estimated plate loads, not devices. They take 7 aF/um2 from the
