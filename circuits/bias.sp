@@ -71,7 +71,12 @@ xinv2n     rdy      alivebar vssa   vssa  sg13_hv_nmos w=1u   l=0.6u ng=1
 * defined, and the power-down operating point converges.
 xcasnsrc   vcn      pb       vdda   vdda  sg13_hv_pmos w=20u  l=2u   ng=1 ; half a pb unit
 xcasn      vcn      vcn      casns  vssa  sg13_hv_nmos w=1.2u l=3u   ng=1 ; vcn near 1.0 V, 50 mV or more of margin on every core NMOS
-xcasnsw    casns    ena      vssa   vssa  sg13_hv_nmos w=2u   l=0.6u ng=1
+xcasnsw    casns    ena      vssa   vssa  sg13_hv_nmos w=0.5u l=4u   ng=1 ; weak, see below
+
+* A strong foot let vcn fall from vdda in a few nanoseconds at each wake-up,
+* and the gate-drain capacitance of the twelve-unit xncasr pulled nb 0.13 V
+* below vssa, 3.73 V across xkicken's gate and source at fast and cold. The
+* weak foot slows the fall to about 100 ns and lifts vcn by 50 mV.
 
 *------------------------------------------------------------------------------
 * Tail cascode lines
