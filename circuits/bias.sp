@@ -70,13 +70,14 @@ xinv2n     rdy      alivebar vssa   vssa  sg13_hv_nmos w=1u   l=0.6u ng=1
 * vdda and keep the core cascodes on. The core nodes under them are then
 * defined, and the power-down operating point converges.
 xcasnsrc   vcn      pb       vdda   vdda  sg13_hv_pmos w=20u  l=2u   ng=1 ; half a pb unit
-xcasn      vcn      vcn      casns  vssa  sg13_hv_nmos w=1.2u l=3u   ng=1 ; vcn near 1.0 V, 50 mV or more of margin on every core NMOS
+xcasn      vcn      vcn      casns  vssa  sg13_hv_nmos w=2u   l=3u   ng=1 ; vcn near 1.0 V, 45 mV or more of margin on every core NMOS
 xcasnsw    casns    ena      vssa   vssa  sg13_hv_nmos w=0.5u l=4u   ng=1 ; weak, see below
 
 * A strong foot let vcn fall from vdda in a few nanoseconds at each wake-up,
 * and the gate-drain capacitance of the twelve-unit xncasr pulled nb 0.13 V
 * below vssa, 3.73 V across xkicken's gate and source at fast and cold. The
-* weak foot slows the fall to about 100 ns and lifts vcn by 50 mV.
+* weak foot slows the fall to about 100 ns. It drops about 50 mV at the
+* diode's current, which the wider diode takes back.
 
 *------------------------------------------------------------------------------
 * Tail cascode lines
@@ -85,8 +86,8 @@ xcasnsw    casns    ena      vssa   vssa  sg13_hv_nmos w=0.5u l=4u   ng=1 ; weak
 * The NMOS tail cascodes take a copy of vcn rather than vcn itself. On the
 * core's line they left the operating point at slow and cold to ngspice's
 * transient fallback, and they would carry the signal into the core.
-xcasntsrc  vcnt     pb       vdda   vdda  sg13_hv_pmos w=20u  l=2u   ng=1 ; as xcasnsrc
-xcasnt     vcnt     vcnt     casnts vssa  sg13_hv_nmos w=1.2u l=3u   ng=1 ; as xcasn
+xcasntsrc  vcnt     pb       vdda   vdda  sg13_hv_pmos w=20u  l=2u   ng=1 ; half a pb unit
+xcasnt     vcnt     vcnt     casnts vssa  sg13_hv_nmos w=1.3u l=3u   ng=1 ; splits the stack's headroom between tail and cascode
 xcasntsw   casnts   ena      vssa   vssa  sg13_hv_nmos w=2u   l=0.6u ng=1
 
 * The diode's top opens in power-down, so that the clamp can hold vcp at vssa
