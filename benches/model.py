@@ -18,7 +18,7 @@ import sys
 import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-NODES = ("bp", "lp", "nb", "pb")
+NODES = ("bp", "lp")
 COLUMNS = NODES + ("in",)
 CODES = range(4)
 SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|"
@@ -27,7 +27,7 @@ SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|"
                          re.M)
 # files the decks write, removed first so that a deck that stops early
 # leaves nothing to be read in their place
-OUTPUTS = ("fcs1.dat", "fcs2.dat", "wake.dat", "aaf_params.txt", "corner_tb.log")
+OUTPUTS = ("fcs1.dat", "fcs2.dat", "wake.dat", "release.dat", "aaf_params.txt", "corner_tb.log")
 VALUE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -147,31 +147,126 @@ def wake_time(path, vdd, vin):
     return max(settled, time[ready[0]]) - start
 
 
-def parameters(blocks, wake, fcs1, fcs2, vcm):
+RELEASE_SKIP = 10e-9
+
+
+def release(path, vdd):
+    """Currents of the FCS outputs into the held filter nodes after the
+    precharge opens, less their final values, as decaying exponentials of one
+    time constant: (bp current at release, lp current at release, time
+    constant). Columns of wrdata: time, bp current, time, lp current, time,
+    pc."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < 6 or data.shape[0] < 100 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds no usable recovery")
+    time, currents, pc = data[:, 0], data[:, [1, 3]], data[:, 5]
+    opened = np.nonzero((time > time[0]) & (pc < vdd / 2))[0]
+    if pc[0] < vdd / 2 or opened.size == 0:
+        raise BenchError(f"{path}: the precharge never opens")
+    if pc[-1] > vdd / 2:
+        raise BenchError(f"{path}: the precharge closes again before the end")
+    released = time[opened[0]]
+
+    # The first nanoseconds carry the switches' charge, so the fit starts
+    # 10 ns on. At fast and hot the currents change sign within 30 ns, which
+    # no single exponential follows, so each node keeps its charge and the
+    # time constant is the charge-weighted mean age of the larger one.
+    after = time >= released + RELEASE_SKIP
+    age = time[after] - released
+    excess = currents[after] - currents[-1]
+    charge = np.array([np.trapezoid(excess[:, k], age) for k in range(2)])
+    node = int(np.argmax(np.abs(charge)))
+    if charge[node] == 0:
+        raise BenchError(f"{path}: no current to recover")
+    tau = np.trapezoid(age * excess[:, node], age) / charge[node] - RELEASE_SKIP
+    if not tau > 0:
+        raise BenchError(f"{path}: the currents do not recover")
+    if time[-1] - released < 5 * tau:
+        raise BenchError(f"{path} ends before the currents settle")
+    at_release = charge / tau * np.exp(RELEASE_SKIP / tau)
+    return at_release[0], at_release[1], tau
+
+
+def buffer_lag(a_buf, f_buf, f):
+    """Real part and lag (minus the imaginary part) of the one-pole buffer."""
+    x = f / f_buf
+    return a_buf / (1 + x * x), a_buf * x / (1 + x * x)
+
+
+def buffer_capacitance(blocks, a_buf, f_buf):
+    """Capacitance from lp to the buffer's output, from the real part of lp's
+    own admittance at 16 MHz and code 3, where the buffer's lag dominates it,
+    beyond gm2 and lp's conductance."""
+    f = 16e6
+    gm2 = need(blocks, "gf_lp_bp_3")
+    g_lp = -sum(need(blocks, f"g_lp_{col}_3") for col in COLUMNS)
+    rise = need(blocks, "gf_lp_lp_3") + gm2 + g_lp
+    _, lag = buffer_lag(a_buf, f_buf, f)
+    return rise / (2 * np.pi * f * lag)
+
+
+def node_equations(blocks, code, a_buf, f_buf, c_buf):
+    """gm1, gm2, the damping gq, node conductances and capacitances and the
+    input's feed-through at one code, from the held-node admittances. The
+    transconductances fall by a few tenths of a percent towards the corner,
+    so they are read there, while the node conductances, which set the DC
+    gain, are read at 100 kHz."""
+    g = {(row, col): need(blocks, f"g_{row}_{col}_{code}") for row in NODES for col in COLUMNS}
+    gf = {key: need(blocks, f"gf_{key[0]}_{key[1]}_{code}")
+          for key in (("bp", "in"), ("bp", "bp"), ("lp", "bp"))}
+    c = {(row, col): need(blocks, f"c_{row}_{col}_{code}") for row in NODES for col in COLUMNS}
+    real, _ = buffer_lag(a_buf, f_buf, 2e6 * 2 ** code)
+    found = {
+        "gm1":    gf["bp", "in"],
+        "gm2":    gf["lp", "bp"],
+        "g_bp":   -(g["bp", "bp"] + g["bp", "lp"] + g["bp", "in"]),
+        "g_lp":   -(g["lp", "bp"] + g["lp", "lp"] + g["lp", "in"]),
+        "c_bp":   -c["bp", "bp"],
+        "c_lp":   -c["lp", "lp"] - c_buf * (1 - real),
+        "cin_bp": c["bp", "in"],
+        "cin_lp": c["lp", "in"],
+        "i0_bp":  need(blocks, f"i0_bp_{code}"),
+        "i0_lp":  need(blocks, f"i0_lp_{code}"),
+    }
+    found["gq"] = -gf["bp", "bp"] - found["g_bp"]
+    for name in ("gm1", "gm2", "gq", "c_bp", "c_lp"):
+        if not found[name] > 0:
+            raise BenchError(f"{name} at code {code} is {found[name]:.4g}, not positive")
+    if not found["c_lp"] + c_buf > 0:
+        raise BenchError(f"lp at code {code} has no capacitance left beside the buffer's")
+    return found
+
+
+def parameters(blocks, wake, recovery, fcs1, fcs2, vcm):
     """The model's parameter set from the block runs' values."""
     params = {"vcm": vcm}
+    a_buf = params["a_buf"] = need(blocks, "a_buf")
+    f_buf = params["f_buf"] = need(blocks, "f_buf")
+    for name in ("a_buf", "f_buf"):
+        if not params[name] > 0:
+            raise BenchError(f"{name} is {params[name]}, not positive")
+    params["vos_buf"] = need(blocks, "vos_buf_0")
+    params["c_buf"] = buffer_capacitance(blocks, a_buf, f_buf)
+
     for code in CODES:
         if need(blocks, f"running_{code}") != 1:
             raise BenchError(f"the filter was not running at code {code}")
-        for row in NODES:
-            params[f"i0_{row}_{code}"] = need(blocks, f"i0_{row}_{code}")
-            for col in COLUMNS:
-                params[f"g_{row}_{col}_{code}"] = need(blocks, f"g_{row}_{col}_{code}")
-                params[f"c_{row}_{col}_{code}"] = need(blocks, f"c_{row}_{col}_{code}")
-    params["gm1"], params["fcs1_k2"], params["fcs1_k3"] = fcs1
-    params["gm2"], params["fcs2_k2"], params["fcs2_k3"] = fcs2
-    params["a_buf"] = need(blocks, "a_buf")
-    params["f_buf"] = need(blocks, "f_buf")
-    params["vos_buf"] = need(blocks, "vos_buf_0")
-    for name in ("t_rdy", "t_release", "t_rdy_fall", "tau_core"):
+        for name, value in node_equations(blocks, code, a_buf, f_buf, params["c_buf"]).items():
+            params[f"{name}_{code}"] = value
+
+    for number, (slope, k2, k3) in ((1, fcs1), (2, fcs2)):
+        if not slope > 0:
+            raise BenchError(f"FCS{number} has a slope of {slope:.4g}, not positive")
+        params[f"fcs{number}_k2"] = k2
+        params[f"fcs{number}_k3"] = k3
+
+    for name in ("t_rdy", "t_release", "t_rdy_fall"):
         params[name] = need(wake, name)
         if not params[name] > 0:
             raise BenchError(f"{name} is {params[name]}")
-    for name in ("dnb_release", "dpb_release"):
+    for name in ("bp_release", "lp_release"):
         params[name] = need(wake, name)
-    for name in ("gm1", "gm2", "a_buf", "f_buf"):
-        if not params[name] > 0:
-            raise BenchError(f"{name} is {params[name]}, not positive")
+    params["irel_bp"], params["irel_lp"], params["tau_core"] = recovery
     return params
 
 
@@ -220,6 +315,7 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         workdir = os.environ["SIGNOFF_DIR"]
         vcm = float(os.environ.get("SIGNOFF_VCM", "1.35"))
+        vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
     except KeyError as missing:
         print(f"model: {missing} is not set", file=sys.stderr)
         return 1
@@ -246,6 +342,7 @@ def main():
             logs[name] = values(run_spice(path, workdir))
 
         params = parameters(logs["blocks"], logs["wake"],
+                            release(os.path.join(workdir, "release.dat"), vdd),
                             curvature(os.path.join(workdir, "fcs1.dat")),
                             curvature(os.path.join(workdir, "fcs2.dat")), vcm)
         params_path = os.path.join(workdir, "aaf_params.txt")
@@ -254,8 +351,7 @@ def main():
         # model against transistors
         model = run_model(params_path, workdir)
         errors = errors_pct(model, logs["ac"])
-        wake_transistor = wake_time(os.path.join(workdir, "wake.dat"),
-                                    float(os.environ.get("SIGNOFF_VDD", "3.3")), vcm)
+        wake_transistor = wake_time(os.path.join(workdir, "wake.dat"), vdd, vcm)
         if "model_wake_us" not in model:
             raise BenchError("the model printed no wake-up time")
     except (BenchError, OSError) as failure:

@@ -13,29 +13,26 @@ module aaf_model #(
   input  logic en
 );
 
-  // Node order of every matrix below. Bp and lp are the filter nodes. Pb and
-  // nb are the bias lines, which carry signal from the FCS tails and the
-  // buffer tail and bend the response at the higher codes.
-  localparam int BP = 0;
-  localparam int LP = 1;
-  localparam int NB = 2;
-  localparam int PB = 3;
-  localparam int IN = 4;
-  localparam int NODES = 4;
+  localparam real PI = 3.141592653589793;
 
   //----------------------------------------------------------------------------
   // parameters, typical defaults
   //----------------------------------------------------------------------------
-  // Per code k (0 to 3, 8 to 1 units): conductance g[k][row][col] and
-  // capacitance c[k][row][col] from node col into node row, and the current
-  // i0[k][row] that the circuit puts into each node at the common mode.
-  real g  [4][NODES][NODES+1];
-  real c  [4][NODES][NODES+1];
-  real i0 [4][NODES];
+  // per code k, 0 to 3 (8 to 1 units)
+  real gm1_code    [4];   // FCS1, in and lp into bp
+  real gm2_code    [4];   // FCS2, bp into lp
+  real gq_code     [4];   // FCS2's damping output, bp into bp
+  real g_bp_code   [4];   // node conductances
+  real g_lp_code   [4];
+  real c_bp_code   [4];   // node capacitances
+  real c_lp_code   [4];
+  real cin_bp_code [4];   // input feed-through
+  real cin_lp_code [4];
+  real i0_bp_code  [4];   // FCS output currents at the common mode
+  real i0_lp_code  [4];
 
   real vcm        = 1.35;
-  real gm1        = 145e-6;     // FCS1, in to bp
-  real gm2        = 73e-6;      // FCS2, bp to lp
+  real c_buf      = 0.0;        // lp to the buffer's output through its input pair
   real fcs1_k2    = 0.0;        // FCS1 second and third order, per V and per V^2
   real fcs1_k3    = 0.0;
   real fcs2_k2    = 0.0;
@@ -46,9 +43,11 @@ module aaf_model #(
   real t_rdy      = 0.28e-6;    // en rise to rdy
   real t_release  = 0.28e-6;    // en rise to precharge release
   real t_rdy_fall = 1.5e-9;     // en fall to rdy fall
-  real dnb_release = 0.0;       // bias lines' distance from their final level
-  real dpb_release = 0.0;       // when the precharge opens
-  real tau_core   = 100e-9;     // and the core's recovery from it
+  real bp_release = 0.0;        // filter nodes less the input when the
+  real lp_release = 0.0;        // precharge opens
+  real irel_bp    = 0.0;        // FCS currents still settling then
+  real irel_lp    = 0.0;
+  real tau_core   = 100e-9;     // and the core's recovery from there
 
   //----------------------------------------------------------------------------
   // control
@@ -125,20 +124,50 @@ module aaf_model #(
   //----------------------------------------------------------------------------
   // Icarus mis-sizes string literals in a case statement, so these are
   // comparisons in a row.
-  function automatic int node_index(input string name);
-    if (name == "bp") return BP;
-    if (name == "lp") return LP;
-    if (name == "nb") return NB;
-    if (name == "pb") return PB;
-    if (name == "in") return IN;
-    return -1;
+  function automatic bit set_code_param(input string base, input int k, input real value);
+    if      (base == "gm1")    gm1_code[k]    = value;
+    else if (base == "gm2")    gm2_code[k]    = value;
+    else if (base == "gq")     gq_code[k]     = value;
+    else if (base == "g_bp")   g_bp_code[k]   = value;
+    else if (base == "g_lp")   g_lp_code[k]   = value;
+    else if (base == "c_bp")   c_bp_code[k]   = value;
+    else if (base == "c_lp")   c_lp_code[k]   = value;
+    else if (base == "cin_bp") cin_bp_code[k] = value;
+    else if (base == "cin_lp") cin_lp_code[k] = value;
+    else if (base == "i0_bp")  i0_bp_code[k]  = value;
+    else if (base == "i0_lp")  i0_lp_code[k]  = value;
+    else return 1'b0;
+    return 1'b1;
   endfunction
 
-  // name value lines; g_ROW_COL_K, c_ROW_COL_K, i0_ROW_K and scalars
+  function automatic bit set_param(input string name, input real value);
+    if      (name == "vcm")        vcm        = value;
+    else if (name == "c_buf")      c_buf      = value;
+    else if (name == "fcs1_k2")    fcs1_k2    = value;
+    else if (name == "fcs1_k3")    fcs1_k3    = value;
+    else if (name == "fcs2_k2")    fcs2_k2    = value;
+    else if (name == "fcs2_k3")    fcs2_k3    = value;
+    else if (name == "a_buf")      a_buf      = value;
+    else if (name == "f_buf")      f_buf      = value;
+    else if (name == "vos_buf")    vos_buf    = value;
+    else if (name == "t_rdy")      t_rdy      = value;
+    else if (name == "t_release")  t_release  = value;
+    else if (name == "t_rdy_fall") t_rdy_fall = value;
+    else if (name == "bp_release") bp_release = value;
+    else if (name == "lp_release") lp_release = value;
+    else if (name == "irel_bp")    irel_bp    = value;
+    else if (name == "irel_lp")    irel_lp    = value;
+    else if (name == "tau_core")   tau_core   = value;
+    else return 1'b0;
+    return 1'b1;
+  endfunction
+
+  // name value lines; per-code names end in _0 to _3
   task automatic read_params(input string path);
-    int    file, count, k, row, col;
-    string name, kind, rest;
+    int    file, count, last, k;
+    string name, suffix;
     real   value;
+    bit    known;
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "aaf_model: cannot open %s", path);
@@ -148,272 +177,212 @@ module aaf_model #(
         if ($feof(file)) break;
         $fatal(1, "aaf_model: unreadable line in %s", path);
       end
-      if (name.len() > 8 && (name.substr(0, 1) == "g_" || name.substr(0, 1) == "c_")) begin
-        kind = name.substr(0, 0);
-        row  = node_index(name.substr(2, 3));
-        col  = node_index(name.substr(5, 6));
-        rest = name.substr(8, 8);
-        k    = rest.atoi();
-        if (row < 0 || row == IN || col < 0 || k > 3)
-          $fatal(1, "aaf_model: unknown parameter %s", name);
-        if (kind == "g") g[k][row][col] = value;
-        else             c[k][row][col] = value;
-      end else if (name.len() == 7 && name.substr(0, 2) == "i0_") begin
-        row = node_index(name.substr(3, 4));
-        rest = name.substr(6, 6);
-        k   = rest.atoi();
-        if (row < 0 || row == IN || k > 3) $fatal(1, "aaf_model: unknown parameter %s", name);
-        i0[k][row] = value;
-      end else begin
-        if (name == "vcm") vcm = value;
-        else if (name == "gm1") gm1 = value;
-        else if (name == "gm2") gm2 = value;
-        else if (name == "fcs1_k2") fcs1_k2 = value;
-        else if (name == "fcs1_k3") fcs1_k3 = value;
-        else if (name == "fcs2_k2") fcs2_k2 = value;
-        else if (name == "fcs2_k3") fcs2_k3 = value;
-        else if (name == "a_buf") a_buf = value;
-        else if (name == "f_buf") f_buf = value;
-        else if (name == "vos_buf") vos_buf = value;
-        else if (name == "t_rdy") t_rdy = value;
-        else if (name == "t_release") t_release = value;
-        else if (name == "t_rdy_fall") t_rdy_fall = value;
-        else if (name == "dnb_release") dnb_release = value;
-        else if (name == "dpb_release") dpb_release = value;
-        else if (name == "tau_core") tau_core = value;
-        else $fatal(1, "aaf_model: unknown parameter %s", name);
+      last  = name.len() - 1;
+      known = 1'b0;
+      if (last > 1) begin
+        suffix = name.substr(last - 1, last);
+        for (k = 0; k < 4; k++)
+          if (suffix == $sformatf("_%0d", k)) known = set_code_param(name.substr(0, last - 2), k, value);
       end
+      if (!known) known = set_param(name, value);
+      if (!known) $fatal(1, "aaf_model: unknown parameter %s", name);
     end
     $fclose(file);
   endtask
 
-  // ideal biquad on the typical bank, no bias-line coupling
+  // ideal biquad on the typical bank
   task automatic default_params();
-    real cnode;
-    foreach (g[k, row, col]) begin
-      g[k][row][col] = 0.0;
-      c[k][row][col] = 0.0;
-    end
-    foreach (i0[k, row]) i0[k][row] = 0.0;
     for (int k = 0; k < 4; k++) begin
-      cnode = 8.0e-12 / (1 << k);
-      g[k][BP][IN] =  gm1;
-      g[k][BP][LP] = -gm1 + gm2;
-      g[k][BP][BP] = -gm2;
-      g[k][LP][BP] =  gm2;
-      g[k][LP][LP] = -gm2;
-      g[k][NB][NB] = -1e-3;
-      g[k][PB][PB] = -1e-3;
-      c[k][BP][BP] = -cnode;
-      c[k][LP][LP] = -cnode;
-      c[k][NB][NB] = -1e-12;
-      c[k][PB][PB] = -1e-12;
+      gm1_code[k]    = 145e-6;
+      gm2_code[k]    = 73e-6;
+      gq_code[k]     = 73e-6;
+      g_bp_code[k]   = 0.0;
+      g_lp_code[k]   = 0.0;
+      c_bp_code[k]   = 8.0e-12 / (1 << k);
+      c_lp_code[k]   = 8.0e-12 / (1 << k);
+      cin_bp_code[k] = 0.0;
+      cin_lp_code[k] = 0.0;
+      i0_bp_code[k]  = 0.0;
+      i0_lp_code[k]  = 0.0;
     end
   endtask
 
   //----------------------------------------------------------------------------
   // node equations
   //----------------------------------------------------------------------------
-  // Every node is a current balance about the operating point:
-  //   sum over j of Cm[i][j] dv[j]/dt = i0[i] + sum over j of g[i][j] v[j]
-  //                                     + Cin[i] dvin/dt + FCS curvature
-  // with Cm = -c (the capacitance that a held node sees) and v the deviation
-  // of each node from its held level. The charge q = Cm v - Cin vin is the
-  // state, so the input's edges need no derivative.
-  real gk  [NODES][NODES+1];
-  real cm  [NODES][NODES];
-  real cmi [NODES][NODES];
-  real gauss [NODES][2*NODES];
-  real cin [NODES];
-  real i0k [NODES];
-  real q   [NODES];
-  real v   [NODES];
+  // With bp, lp and the input as deviations from the common mode:
+  //   c_bp dbp/dt = gm1 (in - lp) - gq (bp - lp) - g_bp bp + cin_bp din/dt + i0_bp
+  //   c_lp dlp/dt = gm2 (bp - lp) - g_lp lp + cin_lp din/dt + i0_lp
+  //                 - c_buf d(lp - out)/dt
+  //   out follows vos_buf + a_buf lp through one pole at f_buf
+  // with the FCS curvature on the gm1, gq and gm2 terms and, after the
+  // precharge opens, the FCS currents' recovery irel exp(-t / tau_core).
+  // The states are the node charges and the buffer's output, so the input's
+  // edges need no derivative:
+  //   q_bp = c_bp bp - cin_bp in
+  //   q_lp = (c_lp + c_buf) lp - c_buf out - cin_lp in
+  real gm1, gm2, gq, g_bp, g_lp, c_bp, c_lp, cin_bp, cin_lp, i0_bp, i0_lp;
+  real q_bp, q_lp, out;
+  real v_bp, v_lp;
   real vo;
   real step_ns;
   integer active_units = -1;
 
   // units per bank to a code, between the measured counts by linear steps
   task automatic set_units(input integer n);
-    int   lo, hi;
-    real  w, lambda, sum, pivot, factor, entry;
+    int  lo, hi;
+    real weight, c_lp_total, pole, row_bp, row_lp, row_out, lambda;
 
     lo = (n >= 8) ? 0 : (n >= 4) ? 1 : (n >= 2) ? 2 : 3;
     hi = (lo == 0) ? 0 : lo - 1;
-    w  = (hi == lo) ? 0.0 : (n - (8 >> lo)) * 1.0 / ((8 >> hi) - (8 >> lo));
-    for (int row = 0; row < NODES; row++) begin
-      for (int col = 0; col <= NODES; col++)
-        gk[row][col] = (1.0 - w) * g[lo][row][col] + w * g[hi][row][col];
-      for (int col = 0; col < NODES; col++)
-        cm[row][col] = -((1.0 - w) * c[lo][row][col] + w * c[hi][row][col]);
-      cin[row] = (1.0 - w) * c[lo][row][IN] + w * c[hi][row][IN];
-      i0k[row] = (1.0 - w) * i0[lo][row] + w * i0[hi][row];
-    end
-
-    // inverse of Cm by Gauss-Jordan
-    for (int row = 0; row < NODES; row++)
-      for (int col = 0; col < NODES; col++) begin
-        gauss[row][col]         = cm[row][col];
-        gauss[row][NODES + col] = (row == col) ? 1.0 : 0.0;
-      end
-    for (int p = 0; p < NODES; p++) begin
-      pivot = gauss[p][p];
-      if (pivot == 0.0) $fatal(1, "aaf_model: singular capacitance matrix at %0d units", n);
-      for (int col = 0; col < 2 * NODES; col++) gauss[p][col] = gauss[p][col] / pivot;
-      for (int row = 0; row < NODES; row++)
-        if (row != p) begin
-          factor = gauss[row][p];
-          for (int col = 0; col < 2 * NODES; col++) gauss[row][col] = gauss[row][col] - factor * gauss[p][col];
-        end
-    end
-    for (int row = 0; row < NODES; row++)
-      for (int col = 0; col < NODES; col++) cmi[row][col] = gauss[row][NODES + col];
+    weight = (hi == lo) ? 0.0 : (n - (8 >> lo)) * 1.0 / ((8 >> hi) - (8 >> lo));
+    gm1    = (1.0 - weight) * gm1_code[lo]    + weight * gm1_code[hi];
+    gm2    = (1.0 - weight) * gm2_code[lo]    + weight * gm2_code[hi];
+    gq     = (1.0 - weight) * gq_code[lo]     + weight * gq_code[hi];
+    g_bp   = (1.0 - weight) * g_bp_code[lo]   + weight * g_bp_code[hi];
+    g_lp   = (1.0 - weight) * g_lp_code[lo]   + weight * g_lp_code[hi];
+    c_bp   = (1.0 - weight) * c_bp_code[lo]   + weight * c_bp_code[hi];
+    c_lp   = (1.0 - weight) * c_lp_code[lo]   + weight * c_lp_code[hi];
+    cin_bp = (1.0 - weight) * cin_bp_code[lo] + weight * cin_bp_code[hi];
+    cin_lp = (1.0 - weight) * cin_lp_code[lo] + weight * cin_lp_code[hi];
+    i0_bp  = (1.0 - weight) * i0_bp_code[lo]  + weight * i0_bp_code[hi];
+    i0_lp  = (1.0 - weight) * i0_lp_code[lo]  + weight * i0_lp_code[hi];
+    c_lp_total  = c_lp + c_buf;
+    if (!(c_bp > 0.0) || !(c_lp_total > 0.0))
+      $fatal(1, "aaf_model: no node capacitance at %0d units", n);
 
     // Step: 100 per period of the nominal corner, and within RK4's stable
-    // range for the fastest pole (Gershgorin bound of Cm^-1 G). The buffer
-    // is stepped exactly, so it sets no limit.
-    lambda = 0.0;
-    for (int row = 0; row < NODES; row++) begin
-      sum = 0.0;
-      for (int col = 0; col < NODES; col++) begin
-        entry = 0.0;
-        for (int j = 0; j < NODES; j++) entry += cmi[row][j] * gk[j][col];
-        sum += (entry < 0.0) ? -entry : entry;
-      end
-      if (sum > lambda) lambda = sum;
-    end
+    // range for the fastest pole, bounded by the rows of the Jacobian in
+    // bp, lp and out.
+    pole      = 2.0 * PI * f_buf;
+    row_bp  = ((gq + g_bp) + abs_of(gq - gm1)) / c_bp;
+    row_lp  = (gm2 + abs_of(-(gm2 + g_lp) + c_buf * pole * a_buf) + abs_of(c_buf) * pole) / c_lp_total;
+    row_out = pole * (a_buf + 1.0);
+    lambda  = row_bp;
+    if (row_lp > lambda)  lambda = row_lp;
+    if (row_out > lambda) lambda = row_out;
     step_ns = 1e9 / (100.0 * 2e6 * (8.0 / n));
     if (lambda > 0.0 && 2e9 / lambda < step_ns) step_ns = 2e9 / lambda;
     active_units = n;
   endtask
 
-  // working vectors of the integrator: s a trial charge, x its voltages,
-  // dq the currents into the nodes there
-  real s  [NODES];
-  real x  [NODES];
-  real dq [NODES];
-  real k1 [NODES];
-  real k2 [NODES];
-  real k3 [NODES];
-  real k4 [NODES];
+  function automatic real abs_of(input real x);
+    return (x < 0.0) ? -x : x;
+  endfunction
 
-  // x from the trial charge s
-  task automatic voltages(input real u);
-    for (int row = 0; row < NODES; row++) begin
-      x[row] = 0.0;
-      for (int col = 0; col < NODES; col++) x[row] += cmi[row][col] * (s[col] + cin[col] * u);
-    end
-  endtask
+  // node voltages from the charges
+  function automatic real bp_of(input real q, input real u);
+    return (q + cin_bp * u) / c_bp;
+  endfunction
 
-  // dq at the voltages x, with the FCS curvature on top of the linear terms
-  task automatic currents(input real u);
-    real d, e;
-    for (int row = 0; row < NODES; row++) begin
-      dq[row] = i0k[row] + gk[row][IN] * u;
-      for (int col = 0; col < NODES; col++) dq[row] += gk[row][col] * x[col];
-    end
-    d = u - x[LP];
-    e = x[BP] - x[LP];
-    dq[BP] += gm1 * (fcs1_k2 * d * d + fcs1_k3 * d * d * d);
-    dq[BP] -= gm2 * (fcs2_k2 * e * e + fcs2_k3 * e * e * e);
-    dq[LP] += gm2 * (fcs2_k2 * e * e + fcs2_k3 * e * e * e);
-  endtask
+  function automatic real lp_of(input real q, input real buffer_out, input real u);
+    return (q + c_buf * buffer_out + cin_lp * u) / (c_lp + c_buf);
+  endfunction
 
-  // q from the node voltages v
+  // charges from the node voltages
   task automatic charges(input real u);
-    for (int row = 0; row < NODES; row++) begin
-      q[row] = -cin[row] * u;
-      for (int col = 0; col < NODES; col++) q[row] += cm[row][col] * v[col];
-    end
+    q_bp = c_bp * v_bp - cin_bp * u;
+    q_lp = (c_lp + c_buf) * v_lp - c_buf * out - cin_lp * u;
+  endtask
+
+  // rates of the three states at a trial state
+  real d_bp, d_lp, d_out;
+
+  task automatic rates(input real s_bp, input real s_lp, input real s_out, input real u,
+                       input real recovery, input bit buffer_on);
+    real x_bp, x_lp, d, e, fcs1, fcs2;
+    x_bp = bp_of(s_bp, u);
+    x_lp = lp_of(s_lp, s_out, u);
+    d    = u - x_lp;
+    e    = x_bp - x_lp;
+    fcs1 = d + fcs1_k2 * d * d + fcs1_k3 * d * d * d;
+    fcs2 = e + fcs2_k2 * e * e + fcs2_k3 * e * e * e;
+    d_bp = gm1 * fcs1 - gq * fcs2 - g_bp * x_bp + i0_bp + irel_bp * recovery;
+    d_lp = gm2 * fcs2 - g_lp * x_lp + i0_lp + irel_lp * recovery;
+    d_out  = buffer_on ? 2.0 * PI * f_buf * (vos_buf + a_buf * x_lp - s_out) : 0.0;
   endtask
 
   //----------------------------------------------------------------------------
   // time step
   //----------------------------------------------------------------------------
   real bp, lp;
-
-
-  // The core is still settling when the precharge opens, so for ten of its
-  // time constants the bias lines follow its recovery rather than their own
-  // node equations.
   realtime released_at;
   logic    precharged = 1'b1;
 
+  function automatic real recovery_at(input real t_ns);
+    real age;
+    age = (t_ns - released_at) * 1e-9;
+    if (precharged || age > 10.0 * tau_core) return 0.0;
+    return $exp(-age / tau_core);
+  endfunction
+
   task automatic advance(input real h);
-    real u, target, tau, recovery;
+    real u, t0, target, r0, r1, r2;
+    real k1_bp, k1_lp, k1_out, k2_bp, k2_lp, k2_out, k3_bp, k3_lp, k3_out, k4_bp, k4_lp, k4_out;
+    bit  buffer_on;
+
+    u = vin - vcm;
+    buffer_on = (ena === 1'b1 && rdy === 1'b1);
 
     // A code change moves the bank's bottom plates, not its top, so the
     // node voltages carry over into the new charge.
-    u = vin - vcm;
     if (units != active_units) begin
       set_units(units);
       charges(u);
     end
 
-    // precharge: both filter nodes at the input, bias lines at rest
+    // precharge: both filter nodes at the input, buffer stepped exactly
     if (pc_gate !== 1'b0) begin
-      v[BP] = u;
-      v[LP] = u;
-      v[NB] = 0.0;
-      v[PB] = 0.0;
-      charges(u);
+      v_bp = u;
+      v_lp = u;
+      if (buffer_on) begin
+        target = vos_buf + a_buf * u;
+        out = target + (out - target) * $exp(-h * 2.0 * PI * f_buf);
+      end else begin
+        out = -vcm;
+      end
       precharged = 1'b1;
+      charges(u);
     end else begin
+      t0 = $realtime - h * 1e9;
+      // The transistors' buffer runs from en and has settled long before
+      // the release, so its output starts at its level here. Rising from
+      // the rail through c_buf instead, it would kick lp by tens of mV.
       if (precharged) begin
         precharged  = 1'b0;
-        released_at = $realtime;
-        v[NB] = dnb_release;
-        v[PB] = dpb_release;
+        released_at = t0;
+        v_bp = u + bp_release;
+        v_lp = u + lp_release;
+        if (buffer_on) out = vos_buf + a_buf * v_lp;
         charges(u);
       end
-      for (int i = 0; i < NODES; i++) s[i] = q[i];
-      voltages(u);
-      currents(u);
-      for (int i = 0; i < NODES; i++) begin
-        k1[i] = dq[i];
-        s[i]  = q[i] + 0.5 * h * k1[i];
-      end
-      voltages(u);
-      currents(u);
-      for (int i = 0; i < NODES; i++) begin
-        k2[i] = dq[i];
-        s[i]  = q[i] + 0.5 * h * k2[i];
-      end
-      voltages(u);
-      currents(u);
-      for (int i = 0; i < NODES; i++) begin
-        k3[i] = dq[i];
-        s[i]  = q[i] + h * k3[i];
-      end
-      voltages(u);
-      currents(u);
-      for (int i = 0; i < NODES; i++) begin
-        k4[i] = dq[i];
-        q[i] += h / 6.0 * (k1[i] + 2.0 * k2[i] + 2.0 * k3[i] + k4[i]);
-        s[i]  = q[i];
-      end
-      voltages(u);
-      for (int i = 0; i < NODES; i++) begin
-        v[i] = x[i];
-        if (v[i] > 5.0 || v[i] < -5.0) $fatal(1, "aaf_model: node %0d ran away at %0t", i, $time);
-      end
-      if ($realtime - released_at < 10.0 * tau_core * 1e9) begin
-        recovery = $exp(-($realtime - released_at) * 1e-9 / tau_core);
-        v[NB] = dnb_release * recovery;
-        v[PB] = dpb_release * recovery;
+      if (!buffer_on) begin
+        out = -vcm;
         charges(u);
       end
+      r0 = recovery_at(t0);
+      r1 = recovery_at(t0 + 0.5 * h * 1e9);
+      r2 = recovery_at(t0 + h * 1e9);
+      rates(q_bp, q_lp, out, u, r0, buffer_on);
+      k1_bp = d_bp; k1_lp = d_lp; k1_out = d_out;
+      rates(q_bp + 0.5 * h * k1_bp, q_lp + 0.5 * h * k1_lp, out + 0.5 * h * k1_out, u, r1, buffer_on);
+      k2_bp = d_bp; k2_lp = d_lp; k2_out = d_out;
+      rates(q_bp + 0.5 * h * k2_bp, q_lp + 0.5 * h * k2_lp, out + 0.5 * h * k2_out, u, r1, buffer_on);
+      k3_bp = d_bp; k3_lp = d_lp; k3_out = d_out;
+      rates(q_bp + h * k3_bp, q_lp + h * k3_lp, out + h * k3_out, u, r2, buffer_on);
+      k4_bp = d_bp; k4_lp = d_lp; k4_out = d_out;
+      q_bp += h / 6.0 * (k1_bp + 2.0 * k2_bp + 2.0 * k3_bp + k4_bp);
+      q_lp += h / 6.0 * (k1_lp + 2.0 * k2_lp + 2.0 * k3_lp + k4_lp);
+      out  += h / 6.0 * (k1_out + 2.0 * k2_out + 2.0 * k3_out + k4_out);
+      v_bp = bp_of(q_bp, u);
+      v_lp = lp_of(q_lp, out, u);
+      if (abs_of(v_bp) > 5.0 || abs_of(v_lp) > 5.0)
+        $fatal(1, "aaf_model: a filter node ran away at %0t", $time);
     end
 
-    // buffer: off until the core is up, then its DC gain and pole
-    if (ena !== 1'b1 || rdy !== 1'b1) begin
-      vo = 0.0;
-    end else begin
-      target = vcm + vos_buf + a_buf * v[LP];
-      tau    = 1.0 / (2.0 * 3.141592653589793 * f_buf);
-      vo     = target + (vo - target) * $exp(-h / tau);
-    end
-    bp = vcm + v[BP];
-    lp = vcm + v[LP];
+    vo = buffer_on ? vcm + out : 0.0;
+    bp = vcm + v_bp;
+    lp = vcm + v_lp;
   endtask
 
   assign vout = vo;
@@ -424,22 +393,23 @@ module aaf_model #(
   initial begin
     string path;
 
-    vo = 0.0;
-    foreach (v[row]) v[row] = 0.0;
-    foreach (q[row]) q[row] = 0.0;
     default_params();
     path = PARAMS;
     void'($value$plusargs("aaf_params=%s", path));
     if (path != "") read_params(path);
     decoder_delay = (t_release > t_rdy) ? t_release - t_rdy : 0.0;
-    bp = vcm;
-    lp = vcm;
+    vo   = 0.0;
+    out  = -vcm;
+    v_bp = 0.0;
+    v_lp = 0.0;
+    bp   = vcm;
+    lp   = vcm;
     set_units(8);
+    charges(0.0);
     forever begin
       #(step_ns);
       advance(step_ns * 1e-9);
     end
   end
-
 
 endmodule

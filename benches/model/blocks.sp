@@ -1,4 +1,4 @@
-AAF model parameters from the transistors, filter nodes and bias lines held
+AAF model parameters from the transistors, filter nodes held
 *------------------------------------------------------------------------------
 * blocks.sp          node admittances per code, buffer and FCS transfer
 *------------------------------------------------------------------------------
@@ -10,9 +10,7 @@ AAF model parameters from the transistors, filter nodes and bias lines held
 *------------------------------------------------------------------------------
 * Each filter node is held at the common mode by its own source, so the
 * current that a source takes is the admittance into that node with the
-* banks, wiring and buffer input in place. The bias lines pb and nb carry
-* signal from the FCS tails and the buffer tail, so they are held as well,
-* each at its own operating point, found first through 1 Gohm.
+* banks, wiring, bias lines and buffer input in place.
 Vdd     vdda    0       DC {vdd}
 Vin     in      0       DC {vcm} AC 0
 Ven     en_drv  0       DC {vdd}
@@ -26,24 +24,9 @@ Xdut    vdda 0 in out code0 code1 en aaf
 Cload   out     0       {cload}
 Vbp     xdut.bp 0       DC {vcm} AC 0
 Vlp     xdut.lp 0       DC {vcm} AC 0
-Vnb     nb_hold 0       DC 0 AC 0
-Rnb     nb_hold xdut.nb 1G
-Vpb     pb_hold 0       DC 0 AC 0
-Rpb     pb_hold xdut.pb 1G
 
 .control
 set num_threads=1
-
-* bias lines at their own operating point
-op
-let vnb = v(xdut.nb)
-let vpb = v(xdut.pb)
-echo "vnb = $&vnb"
-echo "vpb = $&vpb"
-alter vnb dc = $&vnb
-alter vpb dc = $&vpb
-alter rnb = 1m
-alter rpb = 1m
 
 foreach code 0 1 2 3
   let level0 = vdd * (($code eq 1) or ($code eq 3))
@@ -58,60 +41,42 @@ foreach code 0 1 2 3
   let running = (v(xdut.rdy) gt vdd / 2) and (v(xdut.pc) lt vdd / 2)
   let i_bp = i(vbp)
   let i_lp = i(vlp)
-  let i_nb = i(vnb)
-  let i_pb = i(vpb)
   let vos_buf = v(out) - v(xdut.lp)
   echo "running_$code = $&running"
   echo "i0_bp_$code = $&i_bp"
   echo "i0_lp_$code = $&i_lp"
-  echo "i0_nb_$code = $&i_nb"
-  echo "i0_pb_$code = $&i_pb"
   echo "vos_buf_$code = $&vos_buf"
 
-  * conductance at 100 kHz and capacitance at the nominal corner, from each
-  * driven node into every held node
-  foreach drive 1 2 3 4 5
+  * conductance at 100 kHz, and capacitance and conductance at the nominal
+  * corner, from each driven node into both held nodes
+  foreach drive 1 2 3
     set name = bp
     if $drive eq 2
       set name = lp
     end
     if $drive eq 3
-      set name = nb
-    end
-    if $drive eq 4
-      set name = pb
-    end
-    if $drive eq 5
       set name = in
     end
     alter vbp ac = ($drive eq 1)
     alter vlp ac = ($drive eq 2)
-    alter vnb ac = ($drive eq 3)
-    alter vpb ac = ($drive eq 4)
-    alter vin ac = ($drive eq 5)
+    alter vin ac = ($drive eq 3)
     ac lin 1 100k 100k
     let y_bp = real(i(vbp))
     let y_lp = real(i(vlp))
-    let y_nb = real(i(vnb))
-    let y_pb = real(i(vpb))
     echo "g_bp_{$name}_$code = $&y_bp"
     echo "g_lp_{$name}_$code = $&y_lp"
-    echo "g_nb_{$name}_$code = $&y_nb"
-    echo "g_pb_{$name}_$code = $&y_pb"
     ac lin 1 $fnom $fnom
     let y_bp = imag(i(vbp)) / (2 * pi * $fnom)
     let y_lp = imag(i(vlp)) / (2 * pi * $fnom)
-    let y_nb = imag(i(vnb)) / (2 * pi * $fnom)
-    let y_pb = imag(i(vpb)) / (2 * pi * $fnom)
     echo "c_bp_{$name}_$code = $&y_bp"
     echo "c_lp_{$name}_$code = $&y_lp"
-    echo "c_nb_{$name}_$code = $&y_nb"
-    echo "c_pb_{$name}_$code = $&y_pb"
+    let y_bp = real(i(vbp))
+    let y_lp = real(i(vlp))
+    echo "gf_bp_{$name}_$code = $&y_bp"
+    echo "gf_lp_{$name}_$code = $&y_lp"
   end
   alter vbp ac = 0
   alter vlp ac = 0
-  alter vnb ac = 0
-  alter vpb ac = 0
   alter vin ac = 0
 end
 
