@@ -98,15 +98,18 @@ the higher codes. Three fixes were tried:
 
 The last fix was kept.
 
-1.9 Start-up fault not seen under a ramp at fast and hot
---------------------------------------------------------
+1.9 Start-up fault under a supply ramp
+--------------------------------------
 
-With the start-up kick disconnected, the core stays dead when the enable
-rises at every corner, and under a supply ramp at typical and at slow and
-cold. At fast and hot the 100 ns supply ramp couples enough charge into the
-core to start it without the kick. This is a property of the core, not of the
-bench, so the planted fault is checked against row ``wakeup`` at every corner
-and against row ``startup`` where the ramp does not start the core.
+With the start-up kick disconnected, the first cut's notes said that a 100 ns
+supply ramp at fast and hot starts the core without the kick. The CI runs
+show otherwise. The fault reads the whole 10 us window in rows ``startup``
+and ``wakeup`` at every corner, and at fast and hot the core only creeps up
+on leakage (0.3 uA at 1 us, 254 uA at 10 us, design review R52). With the
+quiet bias lines of note 1.33 the kick's fault still leaves the core dead at
+every corner (``wakeup`` 10 us at tt and fast_hot, ``startup`` 10 us at tt
+and 9.1 us at fast_hot, schematic runs). The planted fault is aimed at both
+rows.
 
 1.10 Bench guard refused a working filter
 -----------------------------------------
@@ -578,6 +581,301 @@ Each edge now has a numbered wait, and the logic testbench checks the bias
 delay after a glitch and after a 200 ns power-down pulse. Three wrong models
 (rdy at once, rdy held through the pulse, the edge check removed) are kept
 in tests/test_logic.py as cases that the testbench must fail.
+
+1.33 Quiet bias lines
+---------------------
+
+The FCS tails and the buffer's tail coupled the filter nodes onto pb and nb
+through their gate-drain capacitance, and code 3's corner rose from 15.21 to
+20.02 MHz with both lines held at AC ground (design review R48). Every FCS
+tail now has a cascode, so that its drain faces a node that hardly moves, and
+the buffer's tail has a line of its own (nbuf). Several steps of the design
+failed on the way, on the schematic with the VDTA as schematic, on the working
+tree before commit ebe3128:
+
+- The NMOS tail cascodes on vcn itself left the operating point at slow and
+  cold to ngspice's transient fallback (8 of 8 operating points in ``ac``).
+  With the cascodes' gates on an ideal source the operating point converged
+  directly. The NMOS tail cascodes now take a line of their own, vcnt, from a
+  copy of vcn's generator, which also keeps the signal off the core's
+  cascodes. Gated by vcnt at four times xncasr's current density, they leave
+  each stack in saturation at every corner (note 1.35).
+- The start-up sensed the core through nb. A state with vcn low, both core
+  cascodes off and nb floating at 0.7 V read as running, so the kick stayed
+  off, and the operating point settled there at slow and cold (3.7 uA of
+  supply current). Dead and rdy now sense nbuf, a diode that only a current
+  out of pb can lift, and while dead is high a weak follower lifts vcn so that
+  the kick into nb finds the core's branches open.
+- vcn and vcp, lines of about 50 kohm, carried 8 % and 12 % of lp at code 3's
+  corner through the cascodes' gate-drain capacitance, and the cascodes then
+  moved the tails' drains with them. A 1 pF cap_cmim on vcnt and on vcp holds
+  them. The diodes set both lines from their clamped rails with their own
+  strong current, so the wake-up is not slowed.
+- A one-unit nbuf diode left nbuf at 6 % of lp at 20 MHz, which alone moved
+  code 3's corner by 1.6 %. The leg is two units (11 uA at typical before the
+  re-trim).
+
+``bash scripts/lines.sh`` holds each line at AC ground with an ideal 1 uF in
+a copy of the ac bench, alone and all together, and compares code 3's
+corner with the circuit as built. On commit cc807c8, with the VDTA extracted
+and no mismatch, it gives the shares below, in percent of code 3's corner.
+The circuit as built is the cascodes alone; the column for all lines is the
+cascodes with the lines also held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fc3 as built (MHz)
+     - all lines
+     - pb
+     - nb
+     - vcn
+     - vcnt
+     - vcp
+     - nbuf
+   * - tt
+     - 15.301
+     - 0.36
+     - 0.02
+     - 0.06
+     - 0.00
+     - 0.11
+     - 0.04
+     - 0.12
+   * - slow_hot
+     - 12.573
+     - 0.29
+     - 0.02
+     - 0.05
+     - 0.00
+     - 0.10
+     - 0.04
+     - 0.06
+   * - fast_cold
+     - 18.579
+     - 0.55
+     - 0.02
+     - 0.08
+     - 0.00
+     - 0.13
+     - 0.04
+     - 0.28
+
+The lines' share is under 0.6 % at the three corners, against 24 % before.
+Bench ``lines`` prints each line's size over lp at code 3's corner in CI,
+and rows ``lines_pb`` to ``lines_nbuf`` hold each 6 dB above the largest of
+the five corners, so the share stays under 2 %.
+
+1.34 Start-up slowed by vcnt's capacitor
+----------------------------------------
+
+After a supply ramp vcnt starts at 0 V, not at its clamped rail, and its
+1 pF charged from half a unit. The NMOS tail cascodes stayed off for 1.2 us,
+the output swung to 1.66 V, and row startup read 1.57 us at slow and cold
+(limit 2 us). A second weak follower lifts vcnt while dead is high, and its
+diode brings it down in tens of nanoseconds. Row startup then read 0.44 to
+0.80 us over the five corners.
+
+The twelve-unit nb branch of note 1.37 brought a second failure at wake-up.
+vcn fell from vdda in a few nanoseconds as the foot of its diode opened, and
+the gate-drain capacitance of the 240 um xncasr pulled nb 0.13 V below vssa,
+which put 3.73 V across xkicken's gate and source at fast and cold (soa).
+The foot is now a weak 0.5u/4u device, which slows the fall to about 100 ns
+and keeps nb within 2 mV of vssa. Its 50 mV drop at the diode's current is
+taken back by a wider diode (2u/3u).
+
+1.35 Stack headroom with the tail cascodes
+------------------------------------------
+
+A tail and its cascode share what the FCS source node leaves, 0.29 to 0.39 V
+on the NMOS side at the tone's negative peak. At slow and cold both devices'
+Vdsat is about 0.09 V, and at 125 C about 0.18 V, so at slow and hot the two
+NMOS devices have only about 20 mV between them. vcnt's diode (1.3u/3u)
+splits it, and the swing bench (``signoff sim signoff/aaf.toml swing``, VDTA
+extracted, commit cc807c8) gives the least margin below. The PMOS stacks keep
+more than 50 mV, with vcp's 0.5u/0.5u diode at the cascodes' length holding
+each PMOS tail near Vdsat plus 60 mV over the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least margin (mV)
+     - Device
+   * - slow_cold (row stack_swing)
+     - 19
+     - xn1taili
+   * - slow_hot (outside CI)
+     - 7
+     - xn2castn
+   * - fast_hot
+     - 33
+     - xn2castn
+   * - tt
+     - 30
+     - xn1taili
+   * - fast_cold
+     - 41
+     - xn1taili
+
+The core keeps at least 45 mV on xncasr (fast_hot) and 56 mV on xnres
+(slow_cold). A tail at 4 times xncasr's density on vcn itself gave the
+cascodes -34 mV at slow and hot before the re-trim lowered the unit current.
+
+1.36 Re-trim and the filter nodes' capacitance
+----------------------------------------------
+
+With the lines quiet, code 3's corner at typical rose from 15.2 to 21.6 MHz
+(VDTA extracted) and the ratios read 2.10, 2.22 and 2.36. The fixed unit went
+from 0.35 to 0.62 pF, segments 2 and 4 were trimmed to 1.01 pF a unit, and
+the core resistor from 65 to 71 um to put code 0 at 1.91 MHz (0.955 of
+nominal). The unit current fell to 4.6 uA.
+
+``python3 scripts/capacitance.py RUN`` splits each filter node's capacitance
+at code 3 by contributor. It routes every terminal on bp or lp through its own
+0 V source in a copy of a run's cells, holds both nodes and the input, drives
+one node at 16 MHz and reads each source's imaginary current, so the figures
+include the Miller and bootstrap terms. On commit cc807c8 at typical (run
+folder of ``signoff sim signoff/aaf.toml idd --corner tt``) it gives the
+following, in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - bp
+     - lp
+   * - FCS1 gates (NMOS, PMOS)
+     - 0
+     - 82.5, 23.6
+   * - FCS1 drains (NMOS, PMOS)
+     - 20.4, -2.5
+     - 0
+   * - FCS2 gates (NMOS, PMOS)
+     - 34.5, 9.7
+     - 34.5, 9.7
+   * - FCS2 drains (NMOS, PMOS)
+     - 14.5, 35.5
+     - 14.5, 27.9
+   * - Buffer input
+     - 0
+     - 154.6
+   * - Off segments
+     - 52.8
+     - 52.8
+   * - Precharge gates
+     - 3.5
+     - 3.5
+   * - Wiring, extracted and estimated
+     - 70.5
+     - 68.0
+   * - All but cap_cmim
+     - 239.0
+     - 471.6
+   * - cap_cmim fixed unit
+     - 616.9
+     - 616.9
+
+The node is about 0.37 parasitic at code 3, against 0.6 before. The buffer's
+input is the largest contributor. A pair of half the width (80 um) moved the
+fixed unit by only 16 fF after a re-trim, left ratio_3_2 at 2.042 at slow and
+hot and 1.957 at fast and cold (unchanged within 0.1 %), and cut the
+buffer's bandwidth at slow and hot from 80.7 to 68 MHz, so it was not kept.
+The FCS1 NMOS gates need their 1 um for the gm tracking (note 1.18). The off
+segments and the bank's wiring move with the drawn bank. Over the five
+corners with 30 samples (``ac``), ratio_3_2 reads 1.956 to 2.044, within the
+3 % target, and code 3 over code 0, normalised to typical, is 1.03 at slow
+and hot and 0.96 at fast and cold, so the 2 % per-code budget stays missed.
+
+1.37 Noise at code 3
+--------------------
+
+With the quiet lines and the re-trim, the code-3 noise was 162 to 235 uVrms
+over the five corners (``noise``, VDTA extracted, before the change below).
+A breakdown of the schematic at slow and hot gave 51 % of the noise power to
+the nb branch of the core (xnref 27 %, xpmir 25 %), 36 % to the FCS tails'
+own noise and the rest to the buffer, the resistors and the pairs.
+
+- A series resistor into the tails' gate lines, with the tails' gate
+  capacitance as the filter (design review R61), made the noise worse: 324 to
+  344 uVrms at slow and hot for 200 kohm to 20 Mohm (ideal resistors, scratch
+  runs). The resistor's own noise on the tails' gates is kT/C of about 1 to
+  2 pF, about 60 uVrms, which is larger than the core's noise that it
+  removes inside the filter's band. It was not built.
+- The nb branch was widened from two to twelve units (xpmir and xnref, with
+  xncasr at its density). The noise that a tail copies from the branch goes
+  as the tail's current squared over the branch's, so the branch's share of
+  the noise power falls by six. Four units gave 199 and
+  206 uVrms at slow and hot and at fast and hot on the schematic, and twelve
+  units 189 and 197. The supply current at typical rose from 266 to 312 uA
+  and the cell from 122 to 168 um wide.
+
+With twelve units the code-3 noise is 140 to 191 uVrms over the five corners
+(``noise``, VDTA extracted, working tree before commit ebe3128).
+
+1.38 Distortion at the corner
+-----------------------------
+
+A 200 mV tone at each code's nominal corner gives 0.55 to 1.79 % THD over the
+five corners (``signoff sim doc/characterise.toml distortion``, VDTA
+extracted, working tree before commit ebe3128). It stays above 1 % at
+typical and at both cold corners (1.07 to 1.36 % at tt, 1.50 to 1.79 % at
+slow and cold, 1.52 to 1.66 % at fast and cold), so it is a characterised
+figure and no row. At the corner FCS1 sees about 1.2 times the input, and a
+degenerated weak-inversion pair's linear range scales with n Ut times its
+degeneration factor, which is smallest at -40 C.
+
+1.39 Two-node model on quiet bias lines
+---------------------------------------
+
+With the FCS tails cascoded and the buffer on its own line, pb and nb no
+longer carry the filter nodes' signal, and the real-number model holds the
+two filter nodes alone. Its node equations name gm1 (FCS1, in and lp into
+bp), gm2 (FCS2, bp into lp), the damping gq of FCS2's output into bp, the
+node capacitances c_bp and c_lp, the node conductances g_bp and g_lp and the
+input's feed-through cin_bp and cin_lp, each per code from the held-node
+admittances of the model bench's block run. The node conductances are the
+row sums at 100 kHz, which set the DC gain. The transconductances are read at
+the code's nominal corner, where they lie a few tenths of a percent below
+their 100 kHz values.
+
+The two nodes alone left code 3 about 3.5 % low. The real part of lp's own
+admittance rises as the square of frequency (3.7 uS at 16 MHz, typical,
+before the re-trim), because the buffer's input pair sees lp against a tail
+that follows the output one pole late. The model therefore couples lp to its
+own buffer output through c_buf (0.25 to 0.30 pF, from that rise at code 3)
+and steps the buffer's pole with the filter nodes. Without c_buf the model
+would sit 1.7 to 1.9 % low at code 3 on the re-trimmed banks.
+
+The wake-up no longer follows the lines. The precharge leaves both nodes off
+the input (up to 5 mV at fast and cold), because the core's start-up currents
+flow through its switches and the source resistance, and the FCS outputs are
+still settling with the core when it opens. The wake deck reads both offsets
+2 ns after the release, and a second enable transient with both nodes held
+gives the settling currents. Each node keeps its charge from 10 ns on, with
+the time constant of the larger one (94 to 138 ns), because at fast and hot
+the currents change sign within 30 ns.
+
+On commit cc807c8, with the VDTA extracted, the model's corner lies 0.31 to
+0.91 % above the transistors' at every code and corner (``signoff sim`` of
+bench model at the five corners, in a configuration that added the window
+rows). Its wake-up is 0.209 to 0.658 us against 0.207 to 0.660 us on the
+transistors. Rows model_window_code0 to model_window_code3 hold the model's
+own corner within the specification's window, and the planted fault
+bank_sw4_gate fails row model_window_code1 at every corner (1.47 to 2.40 MHz
+at code 1).
+
+1.40 Power-down fault that the bench could not see
+--------------------------------------------------
+
+The power-down bench now prints the supply current as simulated (design
+review R53). With the sign of the current reversed as the only slip, the
+row read -0.046 uA and was met, because the leakage (0.046 uA at fast and
+hot) is far below the row's 1 uA whatever its sign. A fault run on a
+configuration holding only the power-down bench showed it not caught. The
+planted fault is now a circuit slip, the foot switch of vcp's diode gated by
+ena, which draws about 90 uA in power-down and fails row ipd.
 
 2 Crossings
 ===========

@@ -18,7 +18,7 @@ design. Findings R17 to R25 came from a review of the first cut on
 transistors, and R26 to R31 from the review of the second plan. Findings R32
 to R37 came from a reading of the degenerated VDTA and its cascoded core,
 with the specification, by a helper who had no part in that change, backed by
-its own runs on the schematic. R38 came from building the real-number model, and R39 to R46 from a reading of the model, logic, flow and datasheet, with the specification, by a helper who had no part in them. R47 came from a last reading of the same change.
+its own runs on the schematic. R38 came from building the real-number model, and R39 to R46 from a reading of the model, logic, flow and datasheet, with the specification, by a helper who had no part in them. R47 came from a last reading of the same change. R48 to R56 came from a reading of the built specification, and R57 to R61 from the review of the third plan, each by a helper who had no part in the work it read. B5 to B7 came from building the quiet bias lines.
 A run that is named but not yet built is stated as such, and its item is
 listed in ``signoff/pending``.
 
@@ -183,7 +183,9 @@ The table below lists each finding with its failing case.
      - The bench prints the current out of the supply. A current that reads
        more negative than its own spread over the window and 1 pA is printed
        as its size, so the reversed leak reads 50 uA and fails the row.
-     - Planted fault ``pd_reversed`` against row ``ipd``.
+       Superseded by R53: the bench now prints the current as simulated.
+     - Planted fault ``pd_reversed`` against row ``ipd``, replaced by
+       ``pd_foot`` (R53).
    * - R21
      - A 200 ns enable-low pulse at typical, code 0, stopped ngspice at the
        rising edge with "timestep too small", while 20 ns and 2 us pulses
@@ -416,6 +418,124 @@ The table below lists each finding with its failing case.
        input, a failed measure is an error, and the decks' output files are
        removed before each run.
      - ``tests/test_model.py``.
+   * - R48
+     - Code 3's corner at typical is 15.21 MHz, and 20.02 MHz with pb and nb
+       held at AC ground, while code 0 moves from 1.910 to 1.978 MHz. The
+       tails' gate-drain capacitance couples the filter nodes onto the lines,
+       so a quarter of code 3's corner follows the MOS corner.
+     - high
+     - Every FCS tail has a cascode (NMOS on vcnt, PMOS on vcp, each line with
+       1 pF), and the buffer's tail has its own two-unit line nbuf. The lines'
+       share of code 3's corner is 0.29 to 0.55 % at tt, slow_hot and
+       fast_cold. Banks and core resistor re-trimmed.
+     - Rows ``lines_pb`` to ``lines_nbuf`` at every corner; ``bash
+       scripts/lines.sh`` outside CI (design notes 1.33); rows ``fc_code*``
+       and ``ratio_*``.
+   * - R49
+     - The pending row on the per-code budget named the bias lines as a main
+       cause, while the ideal-line run barely changed the spread (1.046 and
+       0.952 against 1.060 and 0.949).
+     - medium
+     - The row's reason names the filter nodes' parasitics, which do not
+       follow cap_cmim, and the frequency terms of the buffer and the source
+       nodes.
+     - ``signoff/pending``; design notes 1.36.
+   * - R50
+     - Row soa_over reads 131.1 ns at slow and hot, set by a closed bank
+       switch, and the recorded attempts stopped at the wide switches.
+     - medium
+     - Fixed in later work, with the drawn bank and its switches. The row
+       stays pending with its figure (73.5 to 130.3 ns at the five corners
+       in the runs of commit 198071e).
+     - Row ``soa_over``.
+   * - R51
+     - Row soa_gate is set by the decoder's node any and by rdy at slow and
+       cold, which no recorded attempt touched.
+     - medium
+     - Fixed in later work, with an analysis of overshoot against edge rate
+       and attempts on those nodes. The row stays pending (3.645 to 3.654 V).
+     - Row ``soa_gate``.
+   * - R52
+     - The start-up fault's comments said that the supply ramp starts the
+       core by itself at fast and hot. The fault reads 10 us at every corner
+       and the core only creeps up on leakage.
+     - low
+     - The patch, the configuration and design note 1.9 say so.
+     - Faults ``startup_open_ramp`` and ``startup_open_enable``.
+   * - R53
+     - Fault ``pd_reversed`` planted two slips, and the bench printed the
+       absolute value, so the sign slip tested nothing.
+     - low
+     - The bench prints the current as simulated. The sign slip alone cannot
+       fail the row, because the leakage is 0.05 uA and reads -0.05 uA, so
+       the fault is now one slip in the circuit: the foot switch of vcp's
+       diode gated by the wrong enable, which draws about 90 uA in
+       power-down.
+     - Fault ``pd_foot``, row ``ipd``.
+   * - R54
+     - No planted circuit fault moved a figure of the model; buffer_tail
+       failed only row buffer_ugb.
+     - low
+     - Rows ``model_window_code0`` to ``model_window_code3`` hold the model's
+       own corner within the specification's window. Fault
+       ``bank_sw4_gate`` gates the segment-4 switch by sw2, and the model's
+       block runs carry the extra units into its corner at code 1 (1.47 to
+       2.40 MHz over the five corners). Half of FCS1's degeneration moved the
+       corner by about 34 % and stayed inside the window at slow and hot, so
+       it was not used.
+     - Fault ``bank_sw4_gate``, row ``model_window_code1``.
+   * - R55
+     - The well test paired diodes with islands by size only, and the in- and
+       out-devices of each FCS PMOS pair had unlike islands (226 against 172
+       um2, 172 against 119 um2).
+     - low
+     - Both devices of each pair have two islands of one size (203 um2 for
+       FCS1, 149 um2 for FCS2). The test traces each island's net from its
+       ties to the labels and matches every diode by net and size, with a
+       case of a diode on the wrong net that must fail.
+     - ``tests/test_layout.py``, LVS of ``signoff/vdta.toml``.
+   * - R56
+     - The decoder's stand-in for the 'tool:' row ran at tt and 3.3 V only.
+     - low
+     - It runs at the five corners of the sign-off.
+     - ``tests/test_decoder.py``.
+   * - R57
+     - NMOS tail cascodes on vcn at xncasr's density keep about 12 mV at slow
+       and cold, and a wider cascode keeps less.
+     - major
+     - Cascodes at four times xncasr's density on their own line vcnt, whose
+       diode splits the stack between tail and cascode. The swing bench takes
+       each tail and cascode separately. Least margin 19 mV at slow and cold
+       and 7 mV at slow and hot.
+     - Row ``stack_swing``; swing at slow_hot outside CI (design notes 1.35).
+   * - R58
+     - Code 3's node is about 0.6 parasitic, and a larger unit does not
+       dilute it.
+     - major
+     - Capacitance budget by contributor (design notes 1.36); after the
+       re-trim the node is 0.37 parasitic and ratio_3_2 reads 1.956 to 2.044
+       with 30 samples. A smaller buffer pair was tried and not kept. The 2 %
+       per-code budget stays open.
+     - Rows ``ratio_*`` at five corners with 30 samples; ``scripts/capacitance.py``.
+   * - R59
+     - A series trim ladder in the degeneration needs millimetre switches.
+     - blocker for the trimmed variant
+     - Fixed in later work, with the trimmed variant.
+     - Rows of the variant.
+   * - R60
+     - The trimmed residual does not fit 5 %.
+     - major
+     - Fixed in later work, with the trimmed variant.
+     - Rows of the variant.
+   * - R61
+     - The noise claim rested on ideal lines, which removed the core's own
+       noise on them as well as the signal.
+     - minor
+     - Scratch runs with the cascodes alone. A series resistor into the
+       tails' gates made the noise worse (kT/C of the gates, 324 to 344 uVrms
+       at slow and hot), so the core's nb branch is twelve units wide
+       instead, and the code-3 noise is under 200 uVrms at every corner.
+     - Row ``noise_code3`` (stretch); design notes 1.37.
    * - B1
      - The whole filter's ratios came to 1.94, 1.90 and 1.83 at typical,
        because the filter nodes carry about 0.27 pF of VDTA and buffer
@@ -447,3 +567,25 @@ The table below lists each finding with its failing case.
        The fault is also aimed at row ``wakeup``, which catches it at every
        corner.
      - Planted faults ``startup_open_ramp`` and ``startup_open_enable``.
+   * - B5
+     - With the NMOS tail cascodes on vcn, the operating point at slow and cold
+       fell to ngspice's transient fallback, and a state with vcn low and nb
+       floating at 0.7 V read as running to the start-up, which sensed nb.
+     - major
+     - The tail cascodes take vcnt, a copy of vcn. Dead and rdy sense nbuf,
+       which only a current out of pb lifts, and a weak follower lifts vcn
+       while dead is high.
+     - Every bench's operating point at slow_cold; rows ``startup`` and
+       ``wakeup``.
+   * - B6
+     - After a supply ramp vcnt charged its 1 pF from half a unit, and row
+       startup read 1.57 us at slow and cold.
+     - minor
+     - A weak follower lifts vcnt while dead is high (0.44 to 0.80 us).
+     - Row ``startup``.
+   * - B7
+     - The twelve-unit xncasr pulled nb 0.13 V below vssa as vcn fell at
+       wake-up, 3.73 V across xkicken's gate and source at fast and cold.
+     - minor
+     - A weak foot on vcn's diode slows the fall to about 100 ns.
+     - Row ``soa_gate`` (3.645 to 3.654 V, set again by the decoder).
