@@ -20,6 +20,7 @@ Rcode1  c1_drv  code1   100
 
 Xdut    vdda 0 in out code0 code1 en aaf
 Cload   out     0       {cload}
+Inbuf   0       xdut.nbuf DC 0 AC 0
 
 .control
 set num_threads=1
@@ -53,6 +54,22 @@ if $running and (corner > 0) and (abs(gain[0]) < 1)
     else
       echo "lines: no transfer to $line at the corner"
     end
+  end
+
+  * nbuf's own conductance there, from a test current into the line. The
+  * buffer tail's gate capacitance sets nbuf's transfer from lp, so only the
+  * real part of the line's admittance tells how strongly its leg holds it.
+  set corner_hz = "$&corner"
+  alter vsrc ac = 0
+  alter inbuf ac = 1
+  ac dec 50 10k 200Meg
+  let held = real(1 / v(xdut.nbuf)) * 1e6
+  let at = -1
+  meas ac at find held at=$corner_hz
+  if at > 0
+    echo "lines_nbuf_us = $&at"
+  else
+    echo "lines: no conductance of nbuf at the corner"
   end
 else
   echo "lines: code 3 not running, no figure"

@@ -36,13 +36,15 @@ meas tran spread pp idd from=4u to=5u
 let last = length(time) - 1
 let parked = (v(out)[last] lt 0.05) and (v(xdut.pc)[last] gt vdd / 2) and (v(xdut.rdy)[last] lt vdd / 2)
 
-* The current is printed with its simulated sign. A negative reading is a
-* bench or circuit fault, and the row does not take it as met.
-if parked and (spread ge 0)
+* The current is printed with its simulated sign. One that flows into the
+* supply beyond its own spread and the solver's 1 pA is a bench or circuit
+* fault, and gives no figure.
+let least = -(spread + 1e-12)
+if parked and (spread ge 0) and (current ge least)
   let current_ua = current * 1e6
   echo "ipd_ua = $&current_ua"
 else
-  echo "pd: the filter is not parked, no figure"
+  echo "pd: the filter is not parked, or the supply current reads $&current A, no figure"
 end
 .endc
 .end

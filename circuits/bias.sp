@@ -87,7 +87,7 @@ xcasnsw    casns    ena      vssa   vssa  sg13_hv_nmos w=0.5u l=4u   ng=1 ; weak
 * core's line they left the operating point at slow and cold to ngspice's
 * transient fallback, and they would carry the signal into the core.
 xcasntsrc  vcnt     pb       vdda   vdda  sg13_hv_pmos w=20u  l=2u   ng=1 ; half a pb unit
-xcasnt     vcnt     vcnt     casnts vssa  sg13_hv_nmos w=1.3u l=3u   ng=1 ; splits the stack's headroom between tail and cascode
+xcasnt     vcnt     vcnt     casnts vssa  sg13_hv_nmos w=2.6u l=6u   ng=1 ; splits the stack's headroom, area for a 2 mV spread
 xcasntsw   casnts   ena      vssa   vssa  sg13_hv_nmos w=2u   l=0.6u ng=1
 
 * The diode's top opens in power-down, so that the clamp can hold vcp at vssa
@@ -109,8 +109,8 @@ xdecp      vcp      vssa     cap_cmim w=26u l=26u                            ; 1
 *------------------------------------------------------------------------------
 
 * The buffer's tail carries lp onto its gate line through about 140 fF of
-* gate-drain capacitance. A one-unit diode left that line at 6 % of lp at
-* 20 MHz and moved code 3's corner by 1.6 %, so the leg is two units.
+* gate-drain capacitance. With a one-unit leg the line moved code 3's corner
+* by 0.74 % at typical, with two units by 0.12 %.
 xbufsrc    nbuf     pb       vdda   vdda  sg13_hv_pmos w=80u  l=2u   ng=2 ; two pb units
 xbufdiode  nbuf     nbuf     vssa   vssa  sg13_hv_nmos w=40u  l=2u   ng=2 ; as xnref
 

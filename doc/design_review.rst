@@ -444,16 +444,16 @@ The table below lists each finding with its failing case.
      - Row soa_over reads 131.1 ns at slow and hot, set by a closed bank
        switch, and the recorded attempts stopped at the wide switches.
      - medium
-     - Fixed in later work, with the drawn bank and its switches. The row
-       stays pending with its figure (73.5 to 130.3 ns at the five corners
-       in the runs of commit 198071e).
+     - Deferred to the drawn bank and its switches. The row stays open in
+       ``signoff/pending`` (aaf:spec:soa_over) with its figure.
      - Row ``soa_over``.
    * - R51
      - Row soa_gate is set by the decoder's node any and by rdy at slow and
        cold, which no recorded attempt touched.
      - medium
-     - Fixed in later work, with an analysis of overshoot against edge rate
-       and attempts on those nodes. The row stays pending (3.645 to 3.654 V).
+     - Deferred to the work on the drawn bank, with an analysis of overshoot
+       against edge rate and attempts on those nodes. The row stays open in
+       ``signoff/pending`` (aaf:spec:soa_gate) with its figure.
      - Row ``soa_gate``.
    * - R52
      - The start-up fault's comments said that the supply ramp starts the
@@ -520,12 +520,14 @@ The table below lists each finding with its failing case.
    * - R59
      - A series trim ladder in the degeneration needs millimetre switches.
      - blocker for the trimmed variant
-     - Fixed in later work, with the trimmed variant.
+     - Deferred to the trimmed variant, open in ``signoff/pending``
+       (trimmed-variant).
      - Rows of the variant.
    * - R60
      - The trimmed residual does not fit 5 %.
      - major
-     - Fixed in later work, with the trimmed variant.
+     - Deferred to the trimmed variant, open in ``signoff/pending``
+       (trimmed-variant).
      - Rows of the variant.
    * - R61
      - The noise claim rested on ideal lines, which removed the core's own

@@ -242,6 +242,23 @@ def budget(values, probes, wires):
     return table
 
 
+def measure(folder, work):
+    """{node: OrderedDict(contributor: farads)} of a run folder, simulated in
+    work."""
+    path, probes, wires = build(folder, work)
+    source = os.path.join(folder, "..", "..", "..", "spice", ".spiceinit")
+    if os.path.exists(source):
+        with open(source) as handle, open(os.path.join(work, ".spiceinit"), "w") as copy:
+            copy.write(handle.read())
+    run = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    with open(path + ".log", "w") as handle:
+        handle.write(log)
+    if run.returncode != 0 or re.search(r"^\s*Error", log, re.M):
+        raise BudgetError(f"ngspice failed; see {path}.log")
+    return budget(read_values(log), probes, wires)
+
+
 def main():
     if len(sys.argv) != 2:
         print("usage: capacitance.py RUN_FOLDER", file=sys.stderr)
@@ -250,19 +267,7 @@ def main():
     work = os.path.join(os.path.dirname(__file__), "..", "build", "capacitance")
     os.makedirs(work, exist_ok=True)
     try:
-        path, probes, wires = build(folder, work)
-        for name in (".spiceinit",):
-            source = os.path.join(folder, "..", "..", "..", "spice", name)
-            if os.path.exists(source):
-                with open(source) as handle, open(os.path.join(work, name), "w") as copy:
-                    copy.write(handle.read())
-        run = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True)
-        log = run.stdout + run.stderr
-        with open(path + ".log", "w") as handle:
-            handle.write(log)
-        if run.returncode != 0 or re.search(r"^\s*Error", log, re.M):
-            raise BudgetError(f"ngspice failed; see {path}.log")
-        table = budget(read_values(log), probes, wires)
+        table = measure(folder, work)
     except (BudgetError, OSError) as failure:
         print(f"capacitance: {failure}", file=sys.stderr)
         return 1

@@ -116,3 +116,68 @@ def test_garbled_value_fails():
     assert capacitance.read_values("total_bp = -1e-12\n") == {"total_bp": -1e-12}
     with pytest.raises(capacitance.BudgetError):
         capacitance.read_values("total_bp = 1.2.3\n")
+
+
+# ---------------------------------------------------------------------------
+# whole measurement on known capacitors
+# ---------------------------------------------------------------------------
+
+RUN = """\
+* known capacitors
+.param vdd=3.3
+.param vcm=1.35
+.param cload=2e-12
+.include cells.spice
+.subckt aaf vdda vssa in out code0 code1 en
+xvdta    vdda vssa in lp bp lp lp bp pb nb vcn vcnt vcp vdta
+xbank2   bp in vdda vssa pc pcb sw1 sw2 sw4 bank
+xbank1   lp in vdda vssa pc pcb sw1 sw2 sw4 bank
+xbuffer  vdda vssa lp out out nbuf enb buffer
+rrdy     vdda rdy 1k
+rpc      pc vssa 1k
+cwire_bp bp vssa 20f
+cwire_lp lp vssa 30f
+.ends aaf
+"""
+
+KNOWN_CELLS = """\
+.subckt vdta vdda vssa p n z zr xp xn pb nb vcn vcnt vcp
+Cgate n vssa 80f
+Cdrain z vssa 40f
+.ends vdta
+.subckt bank top pre vdda vssa pc pcb sw1 sw2 sw4
+Cfixed top vssa 600f
+.ends bank
+.subckt buffer vdda vssa inp inn out nbuf enb
+Cinput inp vssa 100f
+.ends buffer
+"""
+
+
+def known_run(tmp_path, cells=KNOWN_CELLS):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.sp").write_text(RUN)
+    (folder / "cells.spice").write_text(cells)
+    work = tmp_path / "work"
+    work.mkdir()
+    return str(folder), str(work)
+
+
+def test_known_capacitors_read_back(tmp_path):
+    table = capacitance.measure(*known_run(tmp_path))
+    bp, lp = table["bp"], table["lp"]
+    assert bp["wiring, extracted"] == pytest.approx(40e-15, rel=0.01)
+    assert lp["wiring, extracted"] == pytest.approx(80e-15, rel=0.01)
+    # plain capacitors in the bank and the buffer count as estimated wiring,
+    # together with the top level's estimate
+    assert bp["wiring, estimated"] == pytest.approx(620e-15, rel=0.01)
+    assert lp["wiring, estimated"] == pytest.approx(730e-15, rel=0.01)
+    assert bp["total"] == pytest.approx(660e-15, rel=0.01)
+    assert lp["total"] == pytest.approx(810e-15, rel=0.01)
+
+
+def test_a_cell_without_filter_terminals_fails(tmp_path):
+    cells = KNOWN_CELLS.replace("Cinput inp vssa 100f", "Cinput out vssa 100f")
+    with pytest.raises(capacitance.BudgetError):
+        capacitance.measure(*known_run(tmp_path, cells))
