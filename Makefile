@@ -8,7 +8,7 @@ BENCH   ?= ac
 CORNER  ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all typical bench unit signoff pending test plots characterise datasheet records logic flow model crossings layout plot-layout clean
+.PHONY: all typical bench unit signoff pending test plots characterise datasheet records logic flow model crossings lines capacitance layout plot-layout clean
 
 all: test
 
@@ -39,6 +39,15 @@ test: layout unit
 # benches at the corner crossings, outside CI
 crossings: layout
 	bash scripts/crossings.sh
+
+# bias lines' share of code 3's corner, outside CI
+lines: layout
+	$(PYTHON) scripts/lines.py
+
+# filter nodes' capacitance by contributor at typical, outside CI
+capacitance: layout
+	signoff sim $(CONFIG) idd --corner tt > /dev/null
+	$(PYTHON) scripts/capacitance.py build/signoff/aaf.sim.idd/spec/idd/tt
 
 # characterisation beyond the rows, outside CI
 characterise: layout
