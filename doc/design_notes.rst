@@ -615,12 +615,12 @@ tree before commit ebe3128:
   code 3's corner by 1.6 %. The leg is two units (11 uA at typical before the
   re-trim).
 
-``bash scripts/lines.sh`` holds each line at AC ground with an ideal 1 uF in
-a copy of the ac bench, alone and all together, and compares code 3's
-corner with the circuit as built. On commit cc807c8, with the VDTA extracted
-and no mismatch, it gives the shares below, in percent of code 3's corner.
-The circuit as built is the cascodes alone; the column for all lines is the
-cascodes with the lines also held.
+``python3 scripts/lines.py`` (``make lines``) holds each line at AC ground
+with an ideal 1 uF in a copy of the ac bench, alone and all together, and
+compares code 3's corner with the circuit as built. On commit a62f752, with
+the VDTA extracted and no mismatch, it gives the shares below, in percent of
+code 3's corner. The circuit as built is the cascodes alone, and the column
+for all lines is the cascodes with the lines also held.
 
 .. list-table::
    :header-rows: 1
@@ -635,7 +635,7 @@ cascodes with the lines also held.
      - vcp
      - nbuf
    * - tt
-     - 15.301
+     - 15.300
      - 0.36
      - 0.02
      - 0.06
@@ -644,28 +644,33 @@ cascodes with the lines also held.
      - 0.04
      - 0.12
    * - slow_hot
-     - 12.573
-     - 0.29
+     - 12.570
+     - 0.30
      - 0.02
      - 0.05
      - 0.00
-     - 0.10
+     - 0.11
      - 0.04
      - 0.06
    * - fast_cold
-     - 18.579
+     - 18.581
      - 0.55
      - 0.02
      - 0.08
      - 0.00
-     - 0.13
+     - 0.12
      - 0.04
      - 0.28
 
 The lines' share is under 0.6 % at the three corners, against 24 % before.
-Bench ``lines`` prints each line's size over lp at code 3's corner in CI,
-and rows ``lines_pb`` to ``lines_nbuf`` hold each 6 dB above the largest of
-the five corners, so the share stays under 2 %.
+Bench ``lines`` prints each line's size over lp at code 3's corner in CI, and
+rows ``lines_pb`` to ``lines_vcp`` hold each about 6 dB above the largest of
+the five corners. nbuf's size over lp is set by the capacitive divider of the
+buffer tail's gate (a review run found it between -26.4 and -23.3 dB for any
+leg from two units down to an eighth), so row ``lines_nbuf`` holds the real
+part of the line's own admittance instead, at least half the smallest of the
+five corners. A one-unit leg halves it and moved code 3 by 0.74 % at typical,
+so the lines' share stays under 2 %.
 
 1.34 Start-up slowed by vcnt's capacitor
 ----------------------------------------
@@ -674,8 +679,8 @@ After a supply ramp vcnt starts at 0 V, not at its clamped rail, and its
 1 pF charged from half a unit. The NMOS tail cascodes stayed off for 1.2 us,
 the output swung to 1.66 V, and row startup read 1.57 us at slow and cold
 (limit 2 us). A second weak follower lifts vcnt while dead is high, and its
-diode brings it down in tens of nanoseconds. Row startup then read 0.44 to
-0.80 us over the five corners.
+diode brings it down in tens of nanoseconds. Row startup now reads 0.27 to
+0.79 us over the five corners (CI run on commit a62f752).
 
 The twelve-unit nb branch of note 1.37 brought a second failure at wake-up.
 vcn fell from vdda in a few nanoseconds as the foot of its diode opened, and
@@ -691,9 +696,12 @@ taken back by a wider diode (2u/3u).
 A tail and its cascode share what the FCS source node leaves, 0.29 to 0.39 V
 on the NMOS side at the tone's negative peak. At slow and cold both devices'
 Vdsat is about 0.09 V, and at 125 C about 0.18 V, so at slow and hot the two
-NMOS devices have only about 20 mV between them. vcnt's diode (1.3u/3u)
-splits it, and the swing bench (``signoff sim signoff/aaf.toml swing``, VDTA
-extracted, commit cc807c8) gives the least margin below. The PMOS stacks keep
+NMOS devices have only about 20 mV between them. vcnt's diode splits it. At
+1.3u/3u it left 7 mV on xn2castn at slow and hot, about 1.5 sigma of the
+diode's and the cascode's mismatch (design review, third reading), so it is
+2.6u/6u, the same ratio at four times the area. The swing bench (``signoff
+sim signoff/aaf.toml swing``, VDTA extracted, commit a62f752) gives the row's
+figure, the least margin over the four codes, below. The PMOS stacks keep
 more than 50 mV, with vcp's 0.5u/0.5u diode at the cascodes' length holding
 each PMOS tail near Vdsat plus 60 mV over the corners.
 
@@ -702,26 +710,32 @@ each PMOS tail near Vdsat plus 60 mV over the corners.
 
    * - Corner
      - Least margin (mV)
+     - With 30 samples (mV)
      - Device
    * - slow_cold (row stack_swing)
-     - 19
+     - 20.1
+     - 12.5 to 23.8
      - xn1taili
    * - slow_hot (outside CI)
-     - 7
-     - xn2castn
-   * - fast_hot
-     - 33
+     - 12.3
+     - 6.3 to 18.7
      - xn2castn
    * - tt
-     - 30
+     - 27.5
+     - not run
      - xn1taili
+   * - fast_hot
+     - 40.0
+     - not run
+     - xn2castn
    * - fast_cold
-     - 41
+     - 40.8
+     - not run
      - xn1taili
 
 The core keeps at least 45 mV on xncasr (fast_hot) and 56 mV on xnres
-(slow_cold). A tail at 4 times xncasr's density on vcn itself gave the
-cascodes -34 mV at slow and hot before the re-trim lowered the unit current.
+(slow_cold). Tail cascodes on vcn itself gave the cascodes -34 mV at slow and
+hot before the re-trim lowered the unit current.
 
 1.36 Re-trim and the filter nodes' capacitance
 ----------------------------------------------
@@ -737,8 +751,9 @@ at code 3 by contributor. It routes every terminal on bp or lp through its own
 0 V source in a copy of a run's cells, holds both nodes and the input, drives
 one node at 16 MHz and reads each source's imaginary current, so the figures
 include the Miller and bootstrap terms. On commit cc807c8 at typical (run
-folder of ``signoff sim signoff/aaf.toml idd --corner tt``) it gives the
-following, in fF.
+folder of ``signoff sim signoff/aaf.toml idd --corner tt``, ``make
+capacitance`` on commit a62f752 gives the same) it gives the following, in
+fF.
 
 .. list-table::
    :header-rows: 1
@@ -784,9 +799,10 @@ hot and 1.957 at fast and cold (unchanged within 0.1 %), and cut the
 buffer's bandwidth at slow and hot from 80.7 to 68 MHz, so it was not kept.
 The FCS1 NMOS gates need their 1 um for the gm tracking (note 1.18). The off
 segments and the bank's wiring move with the drawn bank. Over the five
-corners with 30 samples (``ac``), ratio_3_2 reads 1.956 to 2.044, within the
-3 % target, and code 3 over code 0, normalised to typical, is 1.03 at slow
-and hot and 0.96 at fast and cold, so the 2 % per-code budget stays missed.
+corners with 30 samples (CI run on commit a62f752), ratio_3_2 reads 1.956 to
+2.044, within the 3 % target, and code 3 over code 0, normalised to typical,
+is 1.035 at slow and hot and 0.963 at fast and cold, so the 2 % per-code
+budget stays missed.
 
 1.37 Noise at code 3
 --------------------
@@ -811,8 +827,8 @@ own noise and the rest to the buffer, the resistors and the pairs.
   units 189 and 197. The supply current at typical rose from 266 to 312 uA
   and the cell from 122 to 168 um wide.
 
-With twelve units the code-3 noise is 140 to 191 uVrms over the five corners
-(``noise``, VDTA extracted, working tree before commit ebe3128).
+With twelve units the code-3 noise is 140.3 to 190.4 uVrms over the five
+corners (CI run on commit a62f752), under the 200 uVrms goal at every one.
 
 1.38 Distortion at the corner
 -----------------------------
@@ -876,6 +892,20 @@ hot) is far below the row's 1 uA whatever its sign. A fault run on a
 configuration holding only the power-down bench showed it not caught. The
 planted fault is now a circuit slip, the foot switch of vcp's diode gated by
 ena, which draws about 90 uA in power-down and fails row ipd.
+
+1.41 Output offset after the quiet lines
+----------------------------------------
+
+The output offset at typical moved from -0.84 mV (mean of 30 samples,
+characterisation on commit e86b6c7) to 8.34 mV (``make characterise`` on
+commit a62f752). An operating point at typical (a scratch deck on the working
+tree after a62f752) splits it: lp sits 1.8 mV below the input and the buffer
+adds 10.7 mV. On the circuits of commit 8af35f6 the same deck gave -11.8 mV
+on lp and 10.2 mV from the buffer. The VDTA's own offset came from the tails'
+drains following the source nodes, which the cascodes removed, and it used
+to cancel the buffer's systematic offset. The buffer's offset stands, as in
+note 1.6; no row bounds it, and its sigma over mismatch fell from 4.15 to
+1.9 mV.
 
 2 Crossings
 ===========

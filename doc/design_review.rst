@@ -426,10 +426,10 @@ The table below lists each finding with its failing case.
      - high
      - Every FCS tail has a cascode (NMOS on vcnt, PMOS on vcp, each line with
        1 pF), and the buffer's tail has its own two-unit line nbuf. The lines'
-       share of code 3's corner is 0.29 to 0.55 % at tt, slow_hot and
+       share of code 3's corner is 0.30 to 0.55 % at tt, slow_hot and
        fast_cold. Banks and core resistor re-trimmed.
-     - Rows ``lines_pb`` to ``lines_nbuf`` at every corner; ``bash
-       scripts/lines.sh`` outside CI (design notes 1.33); rows ``fc_code*``
+     - Rows ``lines_pb`` to ``lines_nbuf`` at every corner; ``make lines``
+       outside CI (design notes 1.33); rows ``fc_code*``
        and ``ratio_*``.
    * - R49
      - The pending row on the per-code budget named the bias lines as a main
@@ -505,8 +505,9 @@ The table below lists each finding with its failing case.
      - major
      - Cascodes at four times xncasr's density on their own line vcnt, whose
        diode splits the stack between tail and cascode. The swing bench takes
-       each tail and cascode separately. Least margin 19 mV at slow and cold
-       and 7 mV at slow and hot.
+       each tail and cascode separately. Least margin 20.1 mV at slow and
+       cold and 12.3 mV at slow and hot (6.3 mV with the worst of 30
+       samples), with vcnt's diode at four times its first area.
      - Row ``stack_swing``; swing at slow_hot outside CI (design notes 1.35).
    * - R58
      - Code 3's node is about 0.6 parasitic, and a larger unit does not
@@ -583,7 +584,8 @@ The table below lists each finding with its failing case.
      - After a supply ramp vcnt charged its 1 pF from half a unit, and row
        startup read 1.57 us at slow and cold.
      - minor
-     - A weak follower lifts vcnt while dead is high (0.44 to 0.80 us).
+     - A weak follower lifts vcnt while dead is high (0.27 to 0.79 us in
+       the CI run on commit a62f752).
      - Row ``startup``.
    * - B7
      - The twelve-unit xncasr pulled nb 0.13 V below vssa as vcn fell at
