@@ -88,13 +88,13 @@ xcasnsw    casns    ena      vssa   vssa  sg13_hv_nmos w=0.5u l=4u   ng=1 ; weak
 * transient fallback, and they would carry the signal into the core.
 xcasntsrc  vcnt     pb       vdda   vdda  sg13_hv_pmos w=20u  l=2u   ng=1 ; half a pb unit
 xcasnt     vcnt     vcnt     casnts vssa  sg13_hv_nmos w=2.6u l=6u   ng=1 ; splits the stack's headroom, area for a 2 mV spread
-xcasntsw   casnts   ena      vssa   vssa  sg13_hv_nmos w=2u   l=0.6u ng=1
+xcasntsw   casnts   ena      vssa   vssa  sg13_hv_nmos w=2u   l=0.6u ng=1 ; few mV at the diode's current
 
 * The diode's top opens in power-down, so that the clamp can hold vcp at vssa
 * and keep the PMOS tail cascodes on, which defines the nodes under them.
 xcaspsrc   vcp      nb       vssa   vssa  sg13_hv_nmos w=10u  l=2u   ng=1 ; half an nb unit
 xcasp      vcp      vcp      casps  vdda  sg13_hv_pmos w=0.5u l=0.5u ng=1 ; tail Vsd near Vdsat plus 60 mV, at the cascodes' length
-xcaspsw    casps    enb      vdda   vdda  sg13_hv_pmos w=4u   l=0.5u ng=1
+xcaspsw    casps    enb      vdda   vdda  sg13_hv_pmos w=4u   l=0.5u ng=1 ; few mV at the diode's current
 
 * The tail cascodes couple the FCS source nodes onto both lines through
 * their gate-drain capacitance, and the 50 kohm lines then move the tails'
@@ -121,8 +121,8 @@ xbufdiode  nbuf     nbuf     vssa   vssa  sg13_hv_nmos w=40u  l=2u   ng=2 ; as x
 xclampp    pb       ena      vdda   vdda  sg13_hv_pmos w=2u   l=0.5u ng=1
 xclampn    nb       enb      vssa   vssa  sg13_hv_nmos w=2u   l=0.6u ng=1
 xclampcn   vcn      ena      vdda   vdda  sg13_hv_pmos w=1u   l=0.5u ng=1
-xclampcnt  vcnt     ena      vdda   vdda  sg13_hv_pmos w=1u   l=0.5u ng=1
-xclampcp   vcp      enb      vssa   vssa  sg13_hv_nmos w=1u   l=0.6u ng=1
-xclampbuf  nbuf     enb      vssa   vssa  sg13_hv_nmos w=2u   l=0.6u ng=1
+xclampcnt  vcnt     ena      vdda   vdda  sg13_hv_pmos w=1u   l=0.5u ng=1 ; as xclampcn
+xclampcp   vcp      enb      vssa   vssa  sg13_hv_nmos w=1u   l=0.6u ng=1 ; holds only the cascodes' gates
+xclampbuf  nbuf     enb      vssa   vssa  sg13_hv_nmos w=2u   l=0.6u ng=1 ; as xclampn
 
 .ends bias
