@@ -911,11 +911,11 @@ note 1.6; no row bounds it, and its sigma over mismatch fell from 4.15 to
 ===========
 
 The benches were run once outside CI at the crossings that the
-specification's ranges allow, by ``make crossings`` (scripts/crossings.sh) on
-commit 372da03 with the decoder keepers of note 1.27 added, with the VDTA
-extracted and without mismatch. The script writes the crossings as corners of
-a configuration in ``build/crossings``, so that the passives can be set
-against the transistor corner:
+specification's ranges allow, by ``BENCHES="ac thd idd pd wakeup startup
+swing buffer function noise soa lines" make crossings`` (scripts/crossings.sh)
+on commit 23b9fa8, with the VDTA extracted and without mismatch. The script
+writes the crossings as corners of a configuration in ``build/crossings``, so
+that the passives can be set against the transistor corner:
 
 - fast and hot at low supply (ff, 2.7 V, 125 C, passives low);
 - slow and cold, passives low (ss, 2.7 V, -40 C);
@@ -933,99 +933,97 @@ against the transistor corner:
      - ff cold, high
      - ff hot, high
    * - fc at code 0 (MHz)
-     - 2.241
-     - 2.355
-     - 2.216
-     - 1.646
-     - 1.552
+     - 2.254
+     - 2.363
+     - 2.222
+     - 1.642
+     - 1.547
    * - fc at code 3 (MHz)
-     - 17.22
-     - 17.71
-     - 16.99
-     - 13.66
-     - 13.13
+     - 17.41
+     - 18.21
+     - 17.17
+     - 13.59
+     - 12.82
    * - Ratios, lowest and highest
-     - 1.969, 1.978
-     - 1.932, 1.981
-     - 1.964, 1.981
-     - 2.017, 2.029
-     - 2.017, 2.061
+     - 1.961, 1.990
+     - 1.956, 1.990
+     - 1.961, 1.990
+     - 2.010, 2.037
+     - 2.010, 2.041
    * - Worst THD over the codes (%)
-     - 0.218
-     - 0.138
-     - 0.151
-     - 0.198
-     - 0.292
+     - 0.255
+     - 0.161
+     - 0.214
+     - 0.226
+     - 0.341
    * - Supply current (uA)
-     - 421.9
-     - 298.8
-     - 427.2
-     - 226.4
-     - 322.8
+     - 449.0
+     - 306.7
+     - 453.4
+     - 234.0
+     - 345.7
    * - Power-down current (nA)
-     - 29.8
+     - 38.9
      - 0.0
-     - 7.3
-     - 0.1
-     - 32.7
+     - 11.6
+     - 0.5
+     - 45.9
    * - Wake-up, re-wake, start-up (us)
-     - 0.70, 0.71, 0.75
-     - 0.76, 0.71, 0.77
-     - 0.79, 0.79, 0.85
-     - 0.68, 0.64, 0.51
-     - 0.71, 0.71, 0.62
+     - 0.31, 0.33, 0.52
+     - 0.35, 0.50, 0.61
+     - 0.41, 0.46, 0.66
+     - 0.54, 0.53, 0.59
+     - 0.58, 0.58, 0.63
    * - Least saturation margin (mV)
-     - 53.8
-     - 90.6
-     - 137.6
-     - 85.1
-     - 73.8
+     - 15.8
+     - 29.3
+     - **-41.2**
+     - 27.9
+     - 26.7
    * - Buffer UGB (MHz), phase margin (deg)
-     - 112.4, 73.3
-     - 119.8, 73.4
-     - 108.4, 74.0
-     - 105.1, 74.1
-     - 94.9, 74.7
+     - 102.2, 74.5
+     - 105.2, 74.8
+     - 98.1, 75.2
+     - 92.4, 75.4
+     - 85.9, 75.8
    * - Passband error, stopband loss (dB)
-     - 0.71, 26.4
-     - 0.70, 25.9
-     - 0.72, 26.6
-     - 0.78, 32.9
-     - 0.79, 33.5
+     - 0.19, 27.1
+     - 0.17, 26.7
+     - 0.20, 27.3
+     - 0.16, 34.2
+     - 0.19, 34.6
    * - Noise at code 3 (uVrms)
-     - 235.5
-     - 183.5
-     - 239.0
-     - 180.8
-     - 235.3
-   * - soa gate_max_v, gate_held_v (V)
-     - 3.644, 3.615
-     - 3.656, 3.615
-     - 3.650, 3.623
-     - 3.645, 3.612
-     - 3.645, 3.615
-   * - soa pair_max_v (V), over_supply_ns
-     - 3.640, 81.0
-     - 3.615, 80.8
-     - 3.743, 93.1
-     - 3.613, 95.2
-     - 3.642, 109.0
+     - 189.7
+     - 146.0
+     - 190.9
+     - 139.9
+     - 183.1
+   * - soa gate_max_v (V), over_supply_ns
+     - 3.645, 80.0
+     - 3.654, 92.1
+     - 3.650, 98.9
+     - 3.644, 86.4
+     - 3.645, 108.3
 
 The swing bench also ran at slow and hot (ss, 2.7 V, 125 C, passives high),
-where the least margin is 100.7 mV.
+where the least margin is 12.3 mV. The bias lines' transfers and nbuf's
+conductance met their rows at every crossing (nbuf at least 119 uS).
 
-The corner frequency now holds its 30 % window at every crossing: code 0
-lies between 0.776 and 1.178 of nominal and code 3 between 0.821 and 1.107.
-The first cut left it at 0.68 and 1.32 of nominal at slow and hot and at
-fast and cold, because gm R fell 16 to 19 % from -40 to 125 C; the
-degeneration and the cascoded core of notes 1.18 and 1.19 took that out.
-The ratios, THD, wake-up and start-up, swing, buffer, function and
-power-down rows hold at every crossing. Rows soa_gate and soa_over miss as
-they do at the lock's corners (note 1.27), and the stretch goal for noise is
-missed at the three hot crossings.
+The corner holds its 30 % window at every crossing: code 0 lies between
+0.774 and 1.182 of nominal and code 3 between 0.801 and 1.138. The ratios,
+THD, wake-up and start-up, buffer, function and power-down rows hold at
+every crossing, and the noise stays under the 200 uVrms goal. Rows soa_gate
+and soa_over miss as they do at the lock's corners (note 1.27).
 
-The supply current reaches 422 and 427 uA where the passives are low and the
+Row stack_swing misses at slow and hot with low passives: the NMOS tail
+cascodes go 41 mV into triode at the tone's negative peak (xn2castn), while
+the tails keep 43 mV. Low passives raise every current by about a quarter,
+and at 125 C the tail and its cascode then need more than the FCS source node
+leaves at 2.7 V, so no split of vcnt holds both (note 1.35). The filter still
+works there (THD 0.21 %, corner and ratios within their rows), and the case
+stands in ``signoff/pending`` as crossing-swing.
+
+The supply current reaches 449 and 453 uA where the passives are low and the
 die is hot. The unit current follows 1/R, and the specification bounds the
-supply current at typical only (296.7 uA there), so no row is missed; the
+supply current at typical only (311.5 uA there), so no row is missed; the
 datasheet states the figure.
-
