@@ -12,7 +12,7 @@ Xtail      tail    nbuf    vssa    vssa    sg13_hv_nmos  w=500u  l=1u    ng=50  
 *------------------------------------------------------------------------------
 * input pair
 *------------------------------------------------------------------------------
-Xinp       mirror  inp     tail    vssa    sg13_hv_nmos  w=160u  l=0.7u  ng=16  $ gm 1.6 mS for 100 MHz into 2 pF, 0.7u for 37 dB
+Xinp       mirror  inp     tail    vssa    sg13_hv_nmos  w=160u  l=0.7u  ng=16  $ 95 MHz into 2 pF at typical, 0.7u for 37 dB
 Xinn       out     inn     tail    vssa    sg13_hv_nmos  w=160u  l=0.7u  ng=16  $ matches Xinp
 
 *------------------------------------------------------------------------------
