@@ -907,6 +907,25 @@ to cancel the buffer's systematic offset. The buffer's offset stands, as in
 note 1.6; no row bounds it, and its sigma over mismatch fell from 4.15 to
 1.9 mV.
 
+1.42 Substrate ties out of reach in the drawn VDTA
+--------------------------------------------------
+
+Rule LU.b of the kit holds every part of an N+Activ outside NWell within
+20 um of a substrate tie. The upper halves of the fingers of the NMOS
+cascodes casr and casl, eleven stretches of Activ in the top row, lay
+farther than that from both of their tap strips. The second strip of a tall
+group stands over its row's gate tracks, which in the top row run over the
+40 um PMOS mirror fingers, 23 um above casr's 20 um fingers, and the layout
+script held a group's fingers to its bottom strip alone. The kit's deck,
+which the sign-off's drc check runs, flags an Activ polygon only when no
+part of it is in reach, so it passed them. Fix: an NMOS group whose fingers
+reach into the gap between the two strips' reach takes a ptap column at each
+end, 1 um from its Activ, and the script refuses a group too wide for its
+columns. ``tests/test_layout.py`` holds each part of the drawn NMOS Activ
+within 20 um of a tie, and runs the script with the columns left out
+(``tests/cases/layout_no_ptap_columns.patch``) to show that it sees them.
+The cell is 169.4 um wide, 1.2 um more.
+
 2 Crossings
 ===========
 

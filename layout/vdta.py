@@ -458,6 +458,16 @@ class Builder:
         double = {group.name: group.tall
                   or device_y + heights[group.name] - (base + tap_height) > LATCH_REACH
                   for group in groups}
+        # LU.b holds every part of an NMOS finger within reach of a substrate
+        # tie. A short NMOS group in a tall row leaves its fingers' upper half
+        # out of both strips' reach, the upper strip standing over the row's
+        # gate tracks, so it takes a ptap column at each end.
+        bottom_reach = base + tap_height + LATCH_REACH
+        top_reach = tap_y - LATCH_REACH
+        sided = {group.name: group.kind == "nmos" and double[group.name]
+                 and top_reach > bottom_reach
+                 and device_y < top_reach and device_y + heights[group.name] > bottom_reach
+                 for group in groups}
         row_top = tap_y + tap_height if any(double.values()) else tap_y - TAP_SPACE + TRACK_PITCH
 
         track = {}
@@ -477,7 +487,7 @@ class Builder:
             x = max(x, self.targets.get(group.name, x))
             previous = group
             if group.mos:
-                spans = self.draw_mos_group(group, x, device_y, track, pins)
+                spans = self.draw_mos_group(group, x, device_y, track, pins, sided[group.name])
             else:
                 spans = self.draw_resistor_group(group, x, device_y, track, pins)
             for left, right, body, columns in spans:
@@ -503,7 +513,7 @@ class Builder:
             return ()
         return tuple(round(count * part / parts) for part in range(1, parts))
 
-    def draw_mos_group(self, group, x, device_y, track, pins):
+    def draw_mos_group(self, group, x, device_y, track, pins, sided=False):
         drawing = self.drawing
         gate_pad = device_y + group.finger + GATE_PAD
         group.top = device_y + group.finger
@@ -519,7 +529,7 @@ class Builder:
         # together. Where an island has no column, its well and oxide end
         # where the PCell's own do.
         tall = group.tall
-        space = COLUMN_SPACE if group.kind == "pmos" else POST_SPACE
+        space = COLUMN_SPACE if group.kind == "pmos" or sided else POST_SPACE
         islands = group.islands
         if group.strips or len(islands) == 1:
             sides = [(True, True)] * len(islands)
@@ -590,6 +600,10 @@ class Builder:
             columns = None
             if tall:
                 columns = [left] + inner + [right]
+            elif sided:
+                columns = [left, right]
+                if (right - left) // 2 > LATCH_REACH:
+                    raise ValueError("group %s is too wide for its ptap columns" % group.name)
             elif not group.strips:
                 columns = [post for post, end in zip((left, right), ends) if end]
                 if max(min(abs(edge - post) for post in columns)
@@ -674,7 +688,7 @@ class Builder:
         if double:
             drawing.place(tap, start, tap_y)
             summit = tap_y + tap_height
-        if columns is not None:
+        if columns is not None and well:
             # The columns stop short of the strips and plain Activ bridges the
             # gap, because overlapping tap PCells merge their contacts into
             # bars (CntB.b2) and abutting ones can bring contacts too close.
@@ -683,6 +697,15 @@ class Builder:
                 drawing.place(column, post - 500, base + tap_height + 200)
                 drawing.box("Activ", post - 500, base, post + 500, summit)
                 drawing.box("Metal1", post - 420, base + 30, post + 420, summit - 30)
+                drawing.via("Metal1", "Metal2", post, body_y)
+                pins[("lower", body)].append(post)
+        elif columns is not None:
+            # Plain Activ would be n+, so a ptap column stands apart from the
+            # strips, 0.5 um clear of each (Act.b), and Metal1 joins them.
+            column = drawing.pcell("ptap1", w="1u", l=microns(tap_y - base - tap_height - 1000))
+            for post in columns:
+                drawing.place(column, post - 500, base + tap_height + 500)
+                drawing.box("Metal1", post - 420, base + 100, post + 420, summit - 100)
                 drawing.via("Metal1", "Metal2", post, body_y)
                 pins[("lower", body)].append(post)
         else:

@@ -4,6 +4,8 @@
 import ast
 import math
 import os
+import shutil
+import subprocess
 
 import pytest
 
@@ -282,3 +284,114 @@ def test_diode_moved_to_the_other_source_fails(tmp_path):
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         drawn_islands(str(tmp_path / "vdta.gds"))
+
+
+# substrate ties
+#------------------------------------------------------------------------------
+# Rule LU.b of the kit holds every part of an N+Activ outside NWell within
+# 20 um of a substrate tie (P+Activ outside NWell). The kit's deck, as the
+# sign-off runs it, flags a whole Activ polygon only when none of it is in
+# reach, so the far end of a long finger passes there; this test holds each
+# part. The reach is an octagon inscribed in the 20 um circle, so no part
+# farther than 20 um from every tie is taken for near.
+ACTIV      = (1, 0)
+TIE_REACH  = 20.0
+
+
+def far_from_ties(path, reach=TIE_REACH):
+    import klayout.db as db
+    if not os.path.isfile(path):
+        raise FileNotFoundError(path)
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    region = {}
+    for name, number in (("activ", ACTIV), ("psd", PSD), ("nwell", NWELL)):
+        found = layout.find_layer(*number)
+        if found is None:
+            raise ValueError("no layer %d/%d in %s" % (number + (path,)))
+        region[name] = db.Region(top.begin_shapes_rec(found)).merged()
+    outside = db.Region(top.bbox().enlarged(1)) - region["nwell"]
+    ties = region["activ"] & region["psd"] & outside
+    nplus = (region["activ"] - region["psd"]) & outside
+    if nplus.is_empty():
+        raise ValueError("no N+Activ outside NWell in %s" % path)
+    size = round(reach * math.cos(math.pi / 8) / layout.dbu)
+    near = ties.sized(size, size, 2)
+    return sorted((box.left * layout.dbu, box.bottom * layout.dbu)
+                  for box in (polygon.bbox() for polygon in (nplus - near).each()))
+
+
+def tie_case(path, gap, nplus=(0.0, 50.0), well=None):
+    # a 1 um tie at x 0 to 1 and a 2 um wide N+ strip from gap to gap + 2 um,
+    # nplus giving its span in y; the tie spans y 0 to 1 um
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("case")
+    um = lambda value: round(value * 1000)
+    activ = layout.layer(*ACTIV)
+    top.shapes(activ).insert(db.Box(0, 0, um(1), um(1)))
+    top.shapes(layout.layer(*PSD)).insert(db.Box(um(-0.1), um(-0.1), um(1.1), um(1.1)))
+    top.shapes(activ).insert(db.Box(um(gap), um(nplus[0]), um(gap + 2), um(nplus[1])))
+    if well is not None:
+        top.shapes(layout.layer(*NWELL)).insert(db.Box(*(um(value) for value in well)))
+    else:
+        top.shapes(layout.layer(*NWELL)).insert(db.Box(um(-50), um(-50), um(-40), um(-40)))
+    layout.write(str(path))
+    return str(path)
+
+
+def test_drawn_nmos_lie_within_reach_of_a_tie():
+    assert far_from_ties(GDS) == []
+
+
+def test_tie_reach_sees_the_far_part_of_one_strip(tmp_path):
+    # one N+ strip from y 0 to 50 um beside the tie: its part above about
+    # 20 um is out of reach, though the strip touches the tie's reach
+    far = far_from_ties(tie_case(tmp_path / "long.gds", 3.0))
+    assert len(far) == 1 and 17.0 < far[0][1] < 20.5
+
+
+def test_tie_reach_against_a_known_distance(tmp_path):
+    # a short strip 15 um to the side is in reach, at 25 um it is not; a
+    # reach of half or twice the rule's would turn one of the two
+    assert far_from_ties(tie_case(tmp_path / "near.gds", 16.0, (0.0, 1.0))) == []
+    assert len(far_from_ties(tie_case(tmp_path / "far.gds", 26.0, (0.0, 1.0)))) == 1
+    assert far_from_ties(tie_case(tmp_path / "half.gds", 16.0, (0.0, 1.0)), reach=10.0) != []
+    assert far_from_ties(tie_case(tmp_path / "twice.gds", 26.0, (0.0, 1.0)), reach=40.0) == []
+
+
+def test_tie_inside_nwell_does_not_count(tmp_path):
+    # the same tie under NWell is a P+ diffusion in the well, not a substrate tie
+    case = tie_case(tmp_path / "well.gds", 3.0, (0.0, 1.0), well=(-1.0, -1.0, 2.0, 2.0))
+    assert len(far_from_ties(case)) == 1
+
+
+def test_tie_reach_fails_on_a_missing_gds_or_layer(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        far_from_ties(str(tmp_path / "vdta.gds"))
+    import klayout.db as db
+    layout = db.Layout()
+    top = layout.create_cell("case")
+    top.shapes(layout.layer(*ACTIV)).insert(db.Box(0, 0, 1000, 1000))
+    layout.write(str(tmp_path / "bare.gds"))
+    with pytest.raises(ValueError):
+        far_from_ties(str(tmp_path / "bare.gds"))
+
+
+PLANTED = os.path.join(ROOT, "tests", "cases", "layout_no_ptap_columns.patch")
+
+
+def test_layout_without_ptap_columns_is_seen(tmp_path):
+    # the layout script, patched to draw no ptap column, is run on a copy
+    os.makedirs(tmp_path / "layout")
+    shutil.copy(SCRIPT, tmp_path / "layout" / "vdta.py")
+    subprocess.run(["git", "apply", PLANTED], cwd=tmp_path, check=True)
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
+                       "klayout")
+    subprocess.run(["klayout", "-zz", "-r", "layout/vdta.py"], cwd=tmp_path, check=True,
+                   env=dict(os.environ, KLAYOUT_PATH=kit), capture_output=True)
+    # the parts out of reach are those of the top row's NMOS cascodes
+    far = far_from_ties(str(tmp_path / "build" / "gds" / "vdta.gds"))
+    assert far and all(y > 100.0 for x, y in far)
