@@ -701,7 +701,7 @@ class Builder:
                 pins[("lower", body)].append(post)
         elif columns is not None:
             # Plain Activ would be n+, so a ptap column stands apart from the
-            # strips, 0.5 um clear of each (Act.b), and Metal1 joins them.
+            # strips, at least 0.5 um clear of each (Act.b), and Metal1 joins them.
             column = drawing.pcell("ptap1", w="1u", l=microns(tap_y - base - tap_height - 1000))
             for post in columns:
                 drawing.place(column, post - 500, base + tap_height + 500)
