@@ -919,9 +919,9 @@ group stands over its row's gate tracks, which in the top row run over the
 script held a group's fingers to its bottom strip alone. The kit's deck,
 which the sign-off's drc check runs, flags an Activ polygon only when no
 part of it is in reach, so it passed them. Fix: an NMOS group whose fingers
-reach into the gap between the two strips' reach takes a ptap column at each
-end, 1 um from its Activ, and the script refuses a group too wide for its
-columns. ``tests/test_layout.py`` holds each part of the drawn NMOS Activ
+reach into the gap between the two strips' reach takes a 1 um ptap column at
+each end, its edge 0.5 um from the group's Activ, and the script refuses a
+group too wide for its columns. ``tests/test_layout.py`` holds each part of the drawn NMOS Activ
 within 20 um of a tie, and runs the script with the columns left out
 (``tests/cases/layout_no_ptap_columns.patch``) to show that it sees them.
 The cell is 169.4 um wide, 1.2 um more.

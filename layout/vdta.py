@@ -702,6 +702,7 @@ class Builder:
         elif columns is not None:
             # Plain Activ would be n+, so a ptap column stands apart from the
             # strips, at least 0.5 um clear of each (Act.b), and Metal1 joins them.
+            # It is 1 um wide, so its edge stands 0.5 um from the group's Activ.
             column = drawing.pcell("ptap1", w="1u", l=microns(tap_y - base - tap_height - 1000))
             for post in columns:
                 drawing.place(column, post - 500, base + tap_height + 500)

@@ -185,6 +185,13 @@ def well_diodes(path):
     return sorted(diodes)
 
 
+def layer_index(layout, number, path):
+    found = layout.find_layer(*number)
+    if found is None:
+        raise ValueError("no layer %d/%d in %s" % (number + (path,)))
+    return found
+
+
 def drawn_islands(path):
     import klayout.db as db
     if not os.path.isfile(path):
@@ -195,10 +202,7 @@ def drawn_islands(path):
     top.flatten(True)
 
     def index(number):
-        found = layout.find_layer(*number)
-        if found is None:
-            raise ValueError("no layer %d/%d in %s" % (number + (path,)))
-        return found
+        return layer_index(layout, number, path)
 
     # NWell, its n+ ties and the metal stack up to the labelled nets
     trace = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
@@ -292,9 +296,10 @@ def test_missing_gds_fails(tmp_path):
 # 20 um of a substrate tie (P+Activ outside NWell). The kit's deck, as the
 # sign-off runs it, flags a whole Activ polygon only when none of it is in
 # reach, so the far end of a long finger passes there; this test holds each
-# part. The reach is an octagon inscribed in the 20 um circle, so no part
-# farther than 20 um from every tie is taken for near.
-ACTIV      = (1, 0)
+# part. The reach is an octagon inscribed in the 20 um circle (KLayout's
+# sizing mode 1 puts its corners 1/cos(22.5 deg) out), so no part farther
+# than 20 um from every tie is taken for near.
+ACTIV      = dict(CONDUCTORS)["activ"]
 TIE_REACH  = 20.0
 
 
@@ -305,26 +310,23 @@ def far_from_ties(path, reach=TIE_REACH):
     layout = db.Layout()
     layout.read(path)
     top = layout.top_cell()
-    region = {}
-    for name, number in (("activ", ACTIV), ("psd", PSD), ("nwell", NWELL)):
-        found = layout.find_layer(*number)
-        if found is None:
-            raise ValueError("no layer %d/%d in %s" % (number + (path,)))
-        region[name] = db.Region(top.begin_shapes_rec(found)).merged()
+    region = {name: db.Region(top.begin_shapes_rec(layer_index(layout, number, path))).merged()
+              for name, number in (("activ", ACTIV), ("psd", PSD), ("nwell", NWELL))}
     outside = db.Region(top.bbox().enlarged(1)) - region["nwell"]
     ties = region["activ"] & region["psd"] & outside
     nplus = (region["activ"] - region["psd"]) & outside
     if nplus.is_empty():
         raise ValueError("no N+Activ outside NWell in %s" % path)
     size = round(reach * math.cos(math.pi / 8) / layout.dbu)
-    near = ties.sized(size, size, 2)
+    near = ties.sized(size, size, 1)
     return sorted((box.left * layout.dbu, box.bottom * layout.dbu)
                   for box in (polygon.bbox() for polygon in (nplus - near).each()))
 
 
-def tie_case(path, gap, nplus=(0.0, 50.0), well=None):
-    # a 1 um tie at x 0 to 1 and a 2 um wide N+ strip from gap to gap + 2 um,
-    # nplus giving its span in y; the tie spans y 0 to 1 um
+def tie_case(path, gap, nplus=(0.0, 50.0), well=None, width=2.0):
+    # a 1 um tie at x 0 to 1 and an N+ strip from gap to gap + width,
+    # nplus giving its span in y; the tie spans y 0 to 1 um, so a strip from
+    # y 1 + d / sqrt(2) at gap 1 + d / sqrt(2) lies d from the tie's corner
     import klayout.db as db
     layout = db.Layout()
     layout.dbu = 0.001
@@ -333,7 +335,7 @@ def tie_case(path, gap, nplus=(0.0, 50.0), well=None):
     activ = layout.layer(*ACTIV)
     top.shapes(activ).insert(db.Box(0, 0, um(1), um(1)))
     top.shapes(layout.layer(*PSD)).insert(db.Box(um(-0.1), um(-0.1), um(1.1), um(1.1)))
-    top.shapes(activ).insert(db.Box(um(gap), um(nplus[0]), um(gap + 2), um(nplus[1])))
+    top.shapes(activ).insert(db.Box(um(gap), um(nplus[0]), um(gap + width), um(nplus[1])))
     if well is not None:
         top.shapes(layout.layer(*NWELL)).insert(db.Box(*(um(value) for value in well)))
     else:
@@ -362,6 +364,16 @@ def test_tie_reach_against_a_known_distance(tmp_path):
     assert far_from_ties(tie_case(tmp_path / "twice.gds", 26.0, (0.0, 1.0)), reach=40.0) == []
 
 
+def test_tie_reach_on_the_diagonal(tmp_path):
+    # a 0.1 um square 17 um from the tie's corner at 45 degrees is in reach,
+    # at 22 um it is not; a square reach of 20 um would take the second for near
+    for distance, far in ((17.0, False), (22.0, True)):
+        step = 1.0 + distance / math.sqrt(2)
+        case = tie_case(tmp_path / ("diagonal%g.gds" % distance), step, (step, step + 0.1),
+                        width=0.1)
+        assert bool(far_from_ties(case)) == far
+
+
 def test_tie_inside_nwell_does_not_count(tmp_path):
     # the same tie under NWell is a P+ diffusion in the well, not a substrate tie
     case = tie_case(tmp_path / "well.gds", 3.0, (0.0, 1.0), well=(-1.0, -1.0, 2.0, 2.0))
@@ -387,7 +399,10 @@ def test_layout_without_ptap_columns_is_seen(tmp_path):
     # the layout script, patched to draw no ptap column, is run on a copy
     os.makedirs(tmp_path / "layout")
     shutil.copy(SCRIPT, tmp_path / "layout" / "vdta.py")
+    # a repository of its own, so that git applies the patch there and nowhere else
+    subprocess.run(["git", "init", "-q"], cwd=tmp_path, check=True)
     subprocess.run(["git", "apply", PLANTED], cwd=tmp_path, check=True)
+    assert open(tmp_path / "layout" / "vdta.py").read() != open(SCRIPT).read()
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
                        "klayout")
     subprocess.run(["klayout", "-zz", "-r", "layout/vdta.py"], cwd=tmp_path, check=True,
